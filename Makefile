@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC)
+XSCHEM_TCL := set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem
+HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CELLS := aqc bias fine_core
+RTL := rtl/clock_gate.sv rtl/stop_sync.sv rtl/lfsr9.sv rtl/frame_shift.sv rtl/chrono_logic.sv
+
+.PHONY: all netlists logic test check conversion clean
+all: netlists logic
+
+netlists: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/lvs/%.spice)
+logic: build/logic/chrono_cosim.so build/logic/chrono_logic.spice
+
+# SIMULATION AND LVS NETLISTS
+build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl '$(XSCHEM_TCL)' -o $(@D) -N $(@F) $< >/dev/null
+	@grep -q '^.subckt $*' $@
+
+build/lvs/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl '$(XSCHEM_TCL); set lvs_netlist 1; set lvs_ignore 1' -o $(@D) -N $(@F) $< >/dev/null
+	@grep -q '^.subckt $*' $@
+
+# LOGIC
+build/logic/chrono_cosim.so: $(RTL) rtl/chrono_cosim.v
+	@mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen -- -sv $(RTL:%=$(CURDIR)/%) $(CURDIR)/rtl/chrono_cosim.v > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
+	@test -s $@
+
+build/logic/chrono_logic.json: $(RTL) flow/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp LIBERTY=$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib yosys -q -c flow/synth.tcl -l build/logic/synth.log > /dev/null
+
+build/logic/chrono_logic.spice: build/logic/chrono_logic.json flow/netlist_spice.py
+	python3 flow/netlist_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice chrono_logic $@
+
+# CHECKS
+test: all
+	python3 -m pytest -q -p no:cacheprovider tests
+
+check: test
+	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+
+conversion: all
+	signoff sim signoff/foyer_chrono.toml frame --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""Figures of the channel benches from the waveforms that their decks write."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from chrono import decoder                                    # noqa: E402
+from chrono.figures import (analysis_seconds, first_rise_after, read_frame,  # noqa: E402
+                            ring_figures)
+from chrono.waves import (WaveError, conversion_errors, crossings, load_wrdata,  # noqa: E402
+                          periods, settled_period)
+
+RUN = Path(os.environ["SIGNOFF_DIR"])
+VDD = float(os.environ["SIGNOFF_VDD"])
+
+
+def columns(name, count):
+    data = load_wrdata(RUN / name)
+    if len(data) != count + 1:
+        raise WaveError(f"{name}: {len(data) - 1} signals, expected {count}")
+    return list(data.values())
+
+
+def ring(name):
+    time, n0, en, *lines = columns(name, 5)
+    vbn, vbp, vref = lines
+    return ring_figures(time, n0, en, VDD, vbn=vbn, vbp=vbp, vref=vref)
+
+
+def conversion():
+    time, n0, en, stop, photon = columns("conv_0.txt", 4)
+    t_en = crossings(time, en, VDD / 2, "rise")[0]
+    rises = crossings(time, n0, VDD / 2, "rise")
+    period = settled_period(periods(rises[rises > t_en]))
+    lsb = period / 8
+
+    codes, times = [], []
+    for number in range(1, 7):
+        time, n0, en, stop, photon, sdo = columns(f"conv_{number}.txt", 5)
+        t_en = crossings(time, en, VDD / 2, "rise")[0]
+        t_photon = first_rise_after(time, photon, 0.1, t_en - 20e-9)
+        t_load = crossings(time, en, VDD / 2, "fall")[0] + 20e-9
+        result = decoder.decode(read_frame(time, sdo, t_load, VDD))
+        codes.append(result.code)
+        times.append(t_photon - t_en)
+        print(f"code_{number} = {result.code}")
+    errors = conversion_errors(codes, times, lsb)
+    return {"period_ns": period * 1e9, "error_lsb": float(np.max(np.abs(errors)))}
+
+
+def frame():
+    time, n0, en, stop, photon, sdo = columns("frame_waves.txt", 5)
+    t_en = crossings(time, en, VDD / 2, "rise")[0]
+    t_stop = first_rise_after(time, stop, VDD / 2, t_en)
+    rises = crossings(time, n0, VDD / 2, "rise")
+    rises = rises[(rises > t_en) & (rises < t_stop)]
+    period = float(np.mean(periods(rises[1:])))
+    t_load = crossings(time, en, VDD / 2, "fall")[0] + 20e-9
+    result = decoder.decode(read_frame(time, sdo, t_load, VDD))
+    if result.code is None:
+        raise WaveError("the frame has no hit")
+    measured = (t_stop - rises[0]) / (period / 8)
+    return {"code": result.code, "period": result.period, "phase": result.phase,
+            "stop_code": measured, "error_lsb": abs(result.code + 0.5 - measured)}
+
+
+def main(bench):
+    figures = {
+        "ring": lambda: ring("ring_waves.txt"),
+        "startup": lambda: ring("startup_waves.txt"),
+        "conversion": conversion,
+        "frame": frame,
+        "current": dict,
+    }[bench]()
+    figures["cpu_s"] = analysis_seconds(RUN / "run.log")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])

@@ -1,0 +1,74 @@
+"""Bench figures from written waveforms."""
+
+import numpy as np
+
+from . import decoder
+from .waves import WaveError, crossings, periods, sample_bits, settled_period, worst_period_error
+
+FRAME_BITS = decoder.FRAME_BITS
+SCLK_PERIOD = 10e-9
+
+
+def ring_figures(time, n0, en, vdd, vbn=None, vbp=None, vref=None):
+    """Period figures of a ring started by EN, with bias-line deviations over periods 2 to 7."""
+    t_en = crossings(time, en, vdd / 2, "rise")
+    if len(t_en) != 1:
+        raise WaveError(f"expected one EN rise, found {len(t_en)}")
+    rises = crossings(time, n0, vdd / 2, "rise")
+    rises = rises[rises > t_en[0]]
+    period_list = periods(rises)
+    settled = settled_period(period_list)
+    error, worst = worst_period_error(period_list, settled)
+    result = {
+        "period_ns": settled * 1e9,
+        "lsb_ps": settled / 8 * 1e12,
+        "range_us": 511 * settled * 1e6,
+        "period_error_pct": error,
+        "worst_period": worst,
+        "first_edge_ns": (rises[0] - t_en[0]) * 1e9,
+    }
+    if vref is not None:
+        result["vref_error_mv"] = (np.interp(t_en[0], time, vref) - vdd / 2) * 1e3
+    for name, line in (("vbn", vbn), ("vbp", vbp)):
+        if line is not None:
+            result[f"{name}_dev_mv"] = line_deviation(time, line, rises) * 1e3
+    return result
+
+
+def period_mean(time, value, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise WaveError(f"too few points between {start} and {stop}")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
+def line_deviation(time, line, rises, early=(2, 7), late=(256, 511)):
+    """Worst period-mean deviation of a bias line over the early periods from its late mean."""
+    settled = period_mean(time, line, rises[late[0] - 1], rises[late[1]])
+    means = [period_mean(time, line, rises[k - 1], rises[k]) for k in range(early[0], early[1] + 1)]
+    return float(np.max(np.abs(np.asarray(means) - settled)))
+
+
+def read_frame(time, sdo, t_load, vdd):
+    """The 18 bits shifted out after the SLOAD edge at t_load, sampled mid-cycle."""
+    instants = t_load + SCLK_PERIOD / 2 + SCLK_PERIOD * np.arange(FRAME_BITS)
+    if instants[-1] > time[-1]:
+        raise WaveError("the run ends before the frame is read")
+    return sample_bits(time, sdo, instants, vdd)
+
+
+def first_rise_after(time, value, level, after):
+    rises = crossings(time, value, level, "rise")
+    rises = rises[rises > after]
+    if not len(rises):
+        raise WaveError(f"no rise above {level} V after {after * 1e9:.1f} ns")
+    return float(rises[0])
+
+
+def analysis_seconds(run_log):
+    """ngspice's own total analysis time, printed by 'rusage time' at the end of a deck."""
+    times = [float(line.split("=")[1]) for line in open(run_log)
+             if line.startswith("Total analysis time (seconds)")]
+    if not times:
+        raise WaveError(f"{run_log}: no analysis time; the deck must end with 'rusage time'")
+    return times[-1]

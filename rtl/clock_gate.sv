@@ -1,0 +1,14 @@
+// Latch-based clock gate that passes whole high phases of the ring clock.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) enable_latched = enable;
+    end
+
+    assign gated_clk = clk & enable_latched;
+endmodule

@@ -1,0 +1,83 @@
+import numpy as np
+import pytest
+
+from chrono.figures import analysis_seconds, line_deviation, read_frame, ring_figures
+from chrono.waves import WaveError
+
+VDD = 1.8
+
+
+def ring_wave(period=2.5e-9, count=530, t_en=300e-9, stretch=None, step=10e-12, ramp=50e-12):
+    """N0 with linear edges, started by EN; stretch scales chosen periods (counted from 1)."""
+    lengths = np.full(count, period)
+    for index, factor in (stretch or {}).items():
+        lengths[index - 1] *= factor
+    starts = t_en + 0.2e-9 + np.concatenate([[0], np.cumsum(lengths)])
+    edges = np.sort(np.concatenate([starts[:-1], starts[:-1] + lengths / 2]))
+    points = np.concatenate([[0], np.ravel(np.column_stack([edges - ramp / 2, edges + ramp / 2]))])
+    levels = np.concatenate([[0], np.tile([0, VDD, VDD, 0], count)])
+    time = np.arange(0, starts[-1], step)
+    en = np.where(time > t_en, VDD, 0.0)
+    return time, np.interp(time, points, levels), en
+
+
+def test_ring_figures_known_period():
+    time, n0, en = ring_wave()
+    result = ring_figures(time, n0, en, VDD)
+    assert result["period_ns"] == pytest.approx(2.5, abs=2e-4)
+    assert result["lsb_ps"] == pytest.approx(312.5, abs=0.05)
+    assert result["range_us"] == pytest.approx(1.2775, abs=1e-4)
+    assert result["first_edge_ns"] == pytest.approx(0.2, abs=0.02)
+    assert result["period_error_pct"] < 0.5
+
+
+@pytest.mark.parametrize("small_at, large_at", [(5, 200), (200, 5)])
+def test_ring_figures_worst_period_in_both_orders(small_at, large_at):
+    # the first period is never judged, so its large error must not show
+    stretch = {1: 1.5, small_at: 1.006, large_at: 0.985}
+    time, n0, en = ring_wave(stretch=stretch)
+    result = ring_figures(time, n0, en, VDD)
+    assert result["period_error_pct"] == pytest.approx(1.5, abs=0.05)
+    assert result["worst_period"] == large_at
+
+
+def test_ring_figures_need_one_en_rise_and_512_periods():
+    time, n0, en = ring_wave()
+    with pytest.raises(WaveError):
+        ring_figures(time, n0, np.zeros_like(en), VDD)
+    time, n0, en = ring_wave(count=400)
+    with pytest.raises(WaveError):
+        ring_figures(time, n0, en, VDD)
+
+
+def test_line_deviation_sees_early_step():
+    time, n0, en = ring_wave()
+    rises = np.array([300.2e-9 + k * 2.5e-9 for k in range(530)])
+    line = np.full_like(time, 0.6)
+    line[(time > rises[3]) & (time < rises[4])] += 2e-3
+    assert line_deviation(time, line, rises) == pytest.approx(2e-3, rel=0.05)
+    line[(time > rises[300]) & (time < rises[400])] -= 1e-3
+    assert line_deviation(time, line, rises) == pytest.approx(2e-3 + 1e-3 * 100 / 256, rel=0.05)
+
+
+def test_read_frame_bits_and_garbled_level():
+    bits = [1, 1, 0, 1, 0, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1, 1]
+    t_load = 400e-9
+    time = np.arange(0, 600e-9, 50e-12)
+    index = np.clip(((time - t_load) // 10e-9).astype(int), 0, 17)
+    sdo = np.where(time >= t_load, np.array(bits)[index] * VDD, 0.0)
+    assert read_frame(time, sdo, t_load, VDD) == bits
+    sdo[(time > t_load + 30e-9) & (time < t_load + 40e-9)] = VDD / 2
+    with pytest.raises(WaveError, match="undecided"):
+        read_frame(time, sdo, t_load, VDD)
+    with pytest.raises(WaveError, match="ends before"):
+        read_frame(time[time < 500e-9], sdo[time < 500e-9], t_load, VDD)
+
+
+def test_analysis_seconds(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nx\nTotal analysis time (seconds) = 12.25\n")
+    assert analysis_seconds(log) == 12.25
+    log.write_text("no time here\n")
+    with pytest.raises(WaveError):
+        analysis_seconds(log)

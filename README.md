@@ -1,0 +1,67 @@
+# foyer-chrono
+
+foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY130 at 1.8 V. It measures the time from the rising edge of the gate EN to the avalanche of its SPAD and delivers it as one 18-bit serial frame. A gated four-stage current-starved ring gives the fine code, T/8, from the eight edges of its four nodes, and a 9-bit LFSR clocked by the ring counts up to 511 coarse periods. The channel is powered down between gates, so every conversion starts from a cold bias and a stopped ring. The technique is the two-segment TDC with a shared low segment of *Infrared ranging technology by using single photon APD array readout integrated circuit* (Wu Jin et al., Infrared and Laser Engineering, 2017), sections 2.1 and 2.2.
+
+```
+ SPAD --IN--> aqc --STOP-----------------+------------------------------> logic
+ REC, PD ----> aqc                        |                                  ^
+                                          v                                  |
+ IREF, PD --> bias --VBN,VBP--> fine_core: ring (start cell + 3 starved    CLK0, CLK4
+       EN --> bias --VREF-----> inverters), node buffers, 4 samplers --F[3:0]--+
+ EN ---------------------------> fine_core                                  |
+ PD, SCLK, SLOAD ---------------------------------------------------------> logic --SDO
+```
+
+| Block | Source | Content |
+|---|---|---|
+| aqc | xschem/aqc.sch | active-quench front end: reset NMOS, threshold inverter, NMOS and PMOS quench |
+| bias | xschem/bias.sch | mirror from IREF with power-down, start-charge dummies on VBN and VBP, VREF divider |
+| fine_core | xschem/fine_core.sch | ring (xschem/ring.sch), four StrongARM samplers with SR latches (xschem/sampler.sch) |
+| logic | rtl/ | LFSR behind a clock gate, stop synchronisers, W, OVF, read-out register |
+| channel | spice/channel.spice | the four blocks; the logic is either RTL through d_cosim (spice/logic_cosim.spice) or the synthesised netlist on kit cells |
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+The tools come with the machine image: ngspice 45 with d_cosim, xschem, Yosys with read_slang, Verilator, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python needs pytest and NumPy.
+
+One conversion at typical, decoded from the shifted-out frame (the figures `code`, `period` and `phase` are the decoded frame, `error_lsb` its error against the measured stop time):
+
+    make conversion
+
+The whole check, which is also what CI runs through `.ci/run`:
+
+    make check
+
+`make check` builds the netlists and the logic, runs the pytest tests, then `signoff run` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
+
+## Frame
+
+| Bits | Content |
+|---|---|
+| 17 | start marker, 1 |
+| 16 | HIT (S0D and S4D) |
+| 15 | OVF |
+| 14 | W, parity of the CLK4 edges counted |
+| 13:5 | L[8:0] |
+| 4:1 | F[3:0], sampled levels of N3 to N0 |
+| 0 | odd parity over bits 17:1 |
+
+`chrono/decoder.py` turns a frame into the period k, the phase and the code 8k + phase, corrects bubbles in the fine code, and rejects a frame of the wrong length, without its marker or with a parity error.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| xschem/ | leaf schematics and symbols |
+| spice/ | channel and the logic's d_cosim view |
+| rtl/ | SystemVerilog, one module a file, and the d_cosim wrapper |
+| benches/ | ngspice decks, the SPAD bench model and the post-processing of the benches |
+| chrono/ | decoder, reference model of the logic, waveform measurements |
+| flow/ | synthesis script and the converter of the netlist to SPICE |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | pytest tests and the planted decoder fault |
+| doc/ | design review, design notes |

@@ -6,7 +6,7 @@ HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CELLS := aqc bias fine_core
 RTL := rtl/clock_gate.sv rtl/stop_sync.sv rtl/lfsr9.sv rtl/frame_shift.sv rtl/chrono_logic.sv
 
-.PHONY: all netlists logic test check conversion clean
+.PHONY: all netlists logic test check conversion blocks clean
 all: netlists logic
 
 netlists: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/lvs/%.spice)
@@ -45,6 +45,9 @@ check: test
 
 conversion: all
 	signoff sim signoff/foyer_chrono.toml frame --corner tt
+
+blocks: netlists build/netlist/sampler.spice
+	signoff sim benches/blocks.toml aqc_tb sampler_tb --corner tt,slow,fast
 
 clean:
 	rm -rf build

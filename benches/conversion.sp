@@ -15,6 +15,7 @@ set wr_vecnames
 
 * PERIOD, FIRST EDGE AND STOP DELAY
 tran 10p 2.05u 0 20p
+rusage time
 let half = v(vsupply)[0]/2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_first when v(xchan.xcore.n0)=$&half rise=1
@@ -38,8 +39,8 @@ foreach number 1 2 3 4 5 6
   alterparam tph = $photon_list[$number]
   reset
   tran 10p 600n 0 20p
+  rusage time
   wrdata conv_{$number}.txt v(xchan.xcore.n0) v(en) v(xchan.stop) v(in) v(sdo)
 end
-rusage time
 .endc
 .end

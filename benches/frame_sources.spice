@@ -1,6 +1,3 @@
-* bench supply, reference, inputs and SPAD around one channel
-* times: tpd PD release, trec arming pulse, ten EN rise, tenoff EN fall, tload SLOAD edge, tpdon PD return, tph photon
-
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
 

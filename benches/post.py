@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the channel benches from the waveforms that their decks write."""
-
 import os
 import sys
 from pathlib import Path

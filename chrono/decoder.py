@@ -1,5 +1,3 @@
-"""Frame decoder: 18 serial bits to period, phase and time code."""
-
 from dataclasses import dataclass
 
 from . import lfsr

@@ -1,5 +1,3 @@
-"""Bench figures from written waveforms."""
-
 import numpy as np
 
 from . import decoder
@@ -66,9 +64,9 @@ def first_rise_after(time, value, level, after):
 
 
 def analysis_seconds(run_log):
-    """ngspice's own total analysis time, printed by 'rusage time' at the end of a deck."""
+    """ngspice's analysis time, summed over the 'rusage time' lines that follow each reset run."""
     times = [float(line.split("=")[1]) for line in open(run_log)
              if line.startswith("Total analysis time (seconds)")]
     if not times:
-        raise WaveError(f"{run_log}: no analysis time; the deck must end with 'rusage time'")
-    return times[-1]
+        raise WaveError(f"{run_log}: no analysis time; the deck must end each run with 'rusage time'")
+    return sum(times)

@@ -1,5 +1,3 @@
-"""Nine-bit LFSR of the coarse counter, x^9 + x^5 + 1."""
-
 SEED = 0x001
 LENGTH = 511
 

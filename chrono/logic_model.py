@@ -1,5 +1,3 @@
-"""Reference model of the channel logic: a stop time in, the frame that the RTL shifts out."""
-
 import math
 
 from . import lfsr

@@ -1,5 +1,3 @@
-"""Waveform measurements for the benches: crossings, periods, serial frames."""
-
 import numpy as np
 
 

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Write a Yosys JSON netlist of sky130_fd_sc_hd cells as a SPICE subcircuit.
-
-Generated output: the kit cells keep the port order of the kit's own SPICE.
-"""
-
 import json
 import sys
 

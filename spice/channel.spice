@@ -1,5 +1,3 @@
-* foyer-chrono pixel channel
-
 .subckt channel IN REC PD EN IREF SCLK SLOAD SDO VDD VSS
 xaqc IN REC PD STOP VDD VSS aqc
 xbias IREF PD EN VBN VBP VREF VDD VSS bias

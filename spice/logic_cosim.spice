@@ -1,5 +1,3 @@
-* logic as Verilated RTL behind bridges, for the analog benches
-
 .subckt chrono_logic PD CLK0 CLK4 STOP F3 F2 F1 F0 SCLK SLOAD SDO VDD VSS
 
 * STANDARD-CELL INPUT LOAD

@@ -77,7 +77,7 @@ def test_read_frame_bits_and_garbled_level():
 def test_analysis_seconds(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("Total analysis time (seconds) = 1.5\nx\nTotal analysis time (seconds) = 12.25\n")
-    assert analysis_seconds(log) == 12.25
+    assert analysis_seconds(log) == 13.75
     log.write_text("no time here\n")
     with pytest.raises(WaveError):
         analysis_seconds(log)

@@ -1,4 +1,4 @@
-* ring oscillator with its bias, start-up after power-down release
+ring: bias and fine_core started 300 ns after power-down release
 .option num_threads=1
 
 .param ten = 310n
@@ -18,45 +18,39 @@ REN ENS EN 500
 
 * DEVICE UNDER TEST
 XBIAS IREF PD EN VBN VBP VREF VDD 0 bias
-XRING EN VBN VBP N0 N1 N2 N3 CLK0 CLK4 VDD 0 ring
+XCORE EN STOP VBN VBP VREF F0 F1 F2 F3 CLK0 CLK4 VDD 0 fine_core
 
-* SAMPLER INPUTS AND CLOCK LOADS
-CS0 N0 0 4f
-CS1 N1 0 4f
-CS2 N2 0 4f
-CS3 N3 0 4f
-CK0 CLK0 0 25f
-CK4 CLK4 0 25f
+* ARMED STOP AND LOGIC INPUT LOADS
+VSTOP STOPS 0 0
+RSTOP STOPS STOP 500
+CF0 F0 0 2f
+CF1 F1 0 2f
+CF2 F2 0 2f
+CF3 F3 0 2f
+CK0 CLK0 0 12f
+CK4 CLK4 0 10f
 
-.save v(sup) v(vdd) v(n0) v(n1) v(n2) v(n3) v(vbn) v(vbp) v(vref) v(clk0) v(clk4) i(vsup)
+.save v(sup) v(vdd) v(en) v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(vbn) v(vbp) v(vref) v(clk0) v(clk4) i(vsup)
 
-* The transient runs from the control block, so that batch mode does not run it twice.
 .control
 tran 2p 2.06u 0 20p
-let half = v(sup)[0]/2
 
-* SETTLED PERIOD
-meas tran t256 when v(n0)=$&half rise=256
-meas tran t512 when v(n0)=$&half rise=512
-let lsb = (t512-t256)/256/8*1e12
-let range = 511*(t512-t256)/256*1e6
-echo "lsb_ps = $&lsb"
-echo "range_us = $&range"
-
-* REFERENCE AT EN
-meas tran vref_en find v(vref) at=310n
-meas tran vdd_en find v(vdd) at=310n
-let vref_error = (vref_en-vdd_en/2)*1e3
-echo "vref_error_mv = $&vref_error"
+* POWER-DOWN CURRENT BEFORE PD FALLS
+meas tran idle_avg avg i(vsup) from=2n to=9n
+let idle = -idle_avg*1e6
+echo "idle_ua = $&idle"
 
 * RUNNING SUPPLY CURRENT
 meas tran supply_avg avg i(vsup) from=1.31u to=1.51u
 let supply = -supply_avg*1e6
 echo "supply_ua = $&supply"
 
+* WAVEFORMS
 set wr_singlescale
 set wr_vecnames
-wrdata ring_waves.txt v(n0) v(n1) v(n2) v(n3) v(vbn) v(vbp) v(vref) v(clk0) v(clk4)
+wrdata ring_waves.txt v(xcore.n0) v(en) v(vbn) v(vbp) v(vref)
+wrdata ring_extra.txt v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(vbn) v(vbp) v(clk0) v(clk4)
+rusage time
 .endc
 
 .end

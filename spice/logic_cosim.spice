@@ -1,10 +1,10 @@
 .subckt chrono_logic PD CLK0 CLK4 STOP F3 F2 F1 F0 SCLK SLOAD SDO VDD VSS
 
 * STANDARD-CELL INPUT LOAD
-* clock roots see the stop synchronisers and the clock gate, the rest one flop pin
+* clock roots see their flops, the clock gate and wiring, the rest one flop pin
 Cpd PD VSS 8f
-Cclk0 CLK0 VSS 6f
-Cclk4 CLK4 VSS 6f
+Cclk0 CLK0 VSS 12f
+Cclk4 CLK4 VSS 10f
 Cstop STOP VSS 4f
 Cf3 F3 VSS 2f
 Cf2 F2 VSS 2f

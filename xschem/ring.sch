@@ -205,6 +205,7 @@ C {devices/lab_pin.sym} 2880 1100 0 0 {name=l123 sig_type=std_logic lab=ENB}
 C {devices/lab_pin.sym} 2920 1100 0 0 {name=l124 sig_type=std_logic lab=VSS}
 T {bypass holds 0101 while EN is low} 2820 1150 0 0 0.2 0.2 {}
 T {NODE BUFFERS} 200 1220 0 0 0.4 0.4 {}
+T {N1 to N3 buffers copy N0's first stage and its next loads, without the clock drivers, to save their switching current} 200 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MPB0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1370 0 0 {name=l125 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1430 0 0 {name=l126 sig_type=std_logic lab=B0}
@@ -301,30 +302,6 @@ C {devices/lab_pin.sym} 1720 1730 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1700 0 0 {name=l187 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 1720 1700 0 0 {name=l188 sig_type=std_logic lab=VSS}
 T {CLK4 inverter} 1620 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 1700 0 0 {name=MPC1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1670 0 0 {name=l189 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 1730 0 0 {name=l190 sig_type=std_logic lab=D0_1}
-C {devices/lab_pin.sym} 1980 1700 0 0 {name=l191 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 2020 1700 0 0 {name=l192 sig_type=std_logic lab=VDD}
-T {drives 25 fF of clock} 1920 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1700 0 0 {name=MNC1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2320 1670 0 0 {name=l193 sig_type=std_logic lab=D0_1}
-C {devices/lab_pin.sym} 2320 1730 0 0 {name=l194 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2280 1700 0 0 {name=l195 sig_type=std_logic lab=T1}
-C {devices/lab_pin.sym} 2320 1700 0 0 {name=l196 sig_type=std_logic lab=VSS}
-T {drives 25 fF of clock} 2220 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 1700 0 0 {name=MPD1 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 1670 0 0 {name=l197 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2620 1730 0 0 {name=l198 sig_type=std_logic lab=D4_1}
-C {devices/lab_pin.sym} 2580 1700 0 0 {name=l199 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 2620 1700 0 0 {name=l200 sig_type=std_logic lab=VDD}
-T {drives 25 fF of clock} 2520 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 1700 0 0 {name=MND1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2920 1670 0 0 {name=l201 sig_type=std_logic lab=D4_1}
-C {devices/lab_pin.sym} 2920 1730 0 0 {name=l202 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2880 1700 0 0 {name=l203 sig_type=std_logic lab=M1}
-C {devices/lab_pin.sym} 2920 1700 0 0 {name=l204 sig_type=std_logic lab=VSS}
-T {drives 25 fF of clock} 2820 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MPB2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1970 0 0 {name=l205 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2030 0 0 {name=l206 sig_type=std_logic lab=B2}
@@ -361,30 +338,6 @@ C {devices/lab_pin.sym} 1720 2030 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 2000 0 0 {name=l227 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1720 2000 0 0 {name=l228 sig_type=std_logic lab=VSS}
 T {CLK4 inverter} 1620 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2000 0 0 {name=MPC2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 1970 0 0 {name=l229 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 2030 0 0 {name=l230 sig_type=std_logic lab=D0_2}
-C {devices/lab_pin.sym} 1980 2000 0 0 {name=l231 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 2020 2000 0 0 {name=l232 sig_type=std_logic lab=VDD}
-T {drives 25 fF of clock} 1920 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2000 0 0 {name=MNC2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2320 1970 0 0 {name=l233 sig_type=std_logic lab=D0_2}
-C {devices/lab_pin.sym} 2320 2030 0 0 {name=l234 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2280 2000 0 0 {name=l235 sig_type=std_logic lab=T2}
-C {devices/lab_pin.sym} 2320 2000 0 0 {name=l236 sig_type=std_logic lab=VSS}
-T {drives 25 fF of clock} 2220 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 2000 0 0 {name=MPD2 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 1970 0 0 {name=l237 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2620 2030 0 0 {name=l238 sig_type=std_logic lab=D4_2}
-C {devices/lab_pin.sym} 2580 2000 0 0 {name=l239 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 2620 2000 0 0 {name=l240 sig_type=std_logic lab=VDD}
-T {drives 25 fF of clock} 2520 2050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 2000 0 0 {name=MND2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2920 1970 0 0 {name=l241 sig_type=std_logic lab=D4_2}
-C {devices/lab_pin.sym} 2920 2030 0 0 {name=l242 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2880 2000 0 0 {name=l243 sig_type=std_logic lab=M2}
-C {devices/lab_pin.sym} 2920 2000 0 0 {name=l244 sig_type=std_logic lab=VSS}
-T {drives 25 fF of clock} 2820 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2300 0 0 {name=MPB3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 2270 0 0 {name=l245 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2330 0 0 {name=l246 sig_type=std_logic lab=B3}
@@ -421,30 +374,6 @@ C {devices/lab_pin.sym} 1720 2330 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 2300 0 0 {name=l267 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 1720 2300 0 0 {name=l268 sig_type=std_logic lab=VSS}
 T {CLK4 inverter} 1620 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 2300 0 0 {name=MPC3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2020 2270 0 0 {name=l269 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2020 2330 0 0 {name=l270 sig_type=std_logic lab=D0_3}
-C {devices/lab_pin.sym} 1980 2300 0 0 {name=l271 sig_type=std_logic lab=T3}
-C {devices/lab_pin.sym} 2020 2300 0 0 {name=l272 sig_type=std_logic lab=VDD}
-T {drives 25 fF of clock} 1920 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 2300 0 0 {name=MNC3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2320 2270 0 0 {name=l273 sig_type=std_logic lab=D0_3}
-C {devices/lab_pin.sym} 2320 2330 0 0 {name=l274 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2280 2300 0 0 {name=l275 sig_type=std_logic lab=T3}
-C {devices/lab_pin.sym} 2320 2300 0 0 {name=l276 sig_type=std_logic lab=VSS}
-T {drives 25 fF of clock} 2220 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 2300 0 0 {name=MPD3 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2620 2270 0 0 {name=l277 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 2620 2330 0 0 {name=l278 sig_type=std_logic lab=D4_3}
-C {devices/lab_pin.sym} 2580 2300 0 0 {name=l279 sig_type=std_logic lab=M3}
-C {devices/lab_pin.sym} 2620 2300 0 0 {name=l280 sig_type=std_logic lab=VDD}
-T {drives 25 fF of clock} 2520 2350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 2300 0 0 {name=MND3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2920 2270 0 0 {name=l281 sig_type=std_logic lab=D4_3}
-C {devices/lab_pin.sym} 2920 2330 0 0 {name=l282 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 2880 2300 0 0 {name=l283 sig_type=std_logic lab=M3}
-C {devices/lab_pin.sym} 2920 2300 0 0 {name=l284 sig_type=std_logic lab=VSS}
-T {drives 25 fF of clock} 2820 2350 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} 200 3320 0 0 0.4 0.4 {}
 C {devices/capa.sym} 200 3500 0 0 {name=CW0 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 200 3470 0 0 {name=l285 sig_type=std_logic lab=N0}

@@ -1,6 +1,6 @@
 conversion: settled period, then six start-up conversions read out through the shift-out
 .option num_threads=1
-.param tpd=10n trec=20n ten=310n tenoff=2.03u tload=2.05u tpdon=2.24u tph=1.98u
+.param tpd=10n trec=20n ten=310n tenoff=2.25u tload=2.27u tpdon=2.46u tph=2.2u
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/spice/channel.spice
@@ -14,15 +14,15 @@ set wr_singlescale
 set wr_vecnames
 
 * PERIOD, FIRST EDGE AND STOP DELAY
-tran 10p 2.05u 0 20p
+tran 10p 2.25u 0 20p
 rusage time
 let half = v(vsupply)[0]/2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_first when v(xchan.xcore.n0)=$&half rise=1
 meas tran t_256 when v(xchan.xcore.n0)=$&half rise=256
 meas tran t_512 when v(xchan.xcore.n0)=$&half rise=512
-meas tran t_photon when v(in)=0.1 rise=1 from=1.9u
-meas tran t_stop when v(xchan.stop)=$&half rise=1 from=1.9u
+meas tran t_photon when v(in)=0.1 rise=1 from=2.1u
+meas tran t_stop when v(xchan.stop)=$&half rise=1 from=2.1u
 wrdata conv_0.txt v(xchan.xcore.n0) v(en) v(xchan.stop) v(in)
 let period = (t_512 - t_256)/256
 let stop_delay = t_stop - t_photon
@@ -32,13 +32,13 @@ print period stop_delay
 compose place values 1.3125 3.95 4.05 7.6875 10.4375 15.8125
 let photons = t_first + place*period - stop_delay
 set photon_list = ( $&photons )
-alterparam tenoff = 380n
-alterparam tload = 400n
-alterparam tpdon = 590n
+alterparam tenoff = 400n
+alterparam tload = 420n
+alterparam tpdon = 610n
 foreach number 1 2 3 4 5 6
   alterparam tph = $photon_list[$number]
   reset
-  tran 10p 600n 0 20p
+  tran 10p 620n 0 20p
   rusage time
   wrdata conv_{$number}.txt v(xchan.xcore.n0) v(en) v(xchan.stop) v(in) v(sdo)
 end

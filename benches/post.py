@@ -15,6 +15,7 @@ from chrono.waves import (WaveError, conversion_errors, crossings, load_wrdata, 
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
+LOAD_AFTER_EN = 20e-9     # the decks raise SLOAD 20 ns after EN falls
 
 
 def columns(name, count):
@@ -42,7 +43,7 @@ def conversion():
         time, n0, en, stop, photon, sdo = columns(f"conv_{number}.txt", 5)
         t_en = crossings(time, en, VDD / 2, "rise")[0]
         t_photon = first_rise_after(time, photon, 0.1, t_en - 20e-9)
-        t_load = crossings(time, en, VDD / 2, "fall")[0] + 20e-9
+        t_load = crossings(time, en, VDD / 2, "fall")[0] + LOAD_AFTER_EN
         result = decoder.decode(read_frame(time, sdo, t_load, VDD))
         codes.append(result.code)
         times.append(t_photon - t_en)
@@ -58,7 +59,7 @@ def frame():
     rises = crossings(time, n0, VDD / 2, "rise")
     rises = rises[(rises > t_en) & (rises < t_stop)]
     period = float(np.mean(periods(rises[1:])))
-    t_load = crossings(time, en, VDD / 2, "fall")[0] + 20e-9
+    t_load = crossings(time, en, VDD / 2, "fall")[0] + LOAD_AFTER_EN
     result = decoder.decode(read_frame(time, sdo, t_load, VDD))
     if result.code is None:
         raise WaveError("the frame has no hit")

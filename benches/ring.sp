@@ -33,7 +33,7 @@ CK4 CLK4 0 10f
 .save v(sup) v(vdd) v(en) v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(vbn) v(vbp) v(vref) v(clk0) v(clk4) i(vsup)
 
 .control
-tran 2p 2.06u 0 20p
+tran 2p 2.25u 0 20p
 
 * POWER-DOWN CURRENT BEFORE PD FALLS
 meas tran idle_avg avg i(vsup) from=2n to=9n

@@ -1,6 +1,6 @@
 startup: whole channel, EN 300 ns after PD release, 520 ring periods
 .option num_threads=1
-.param tpd=10n trec=20n ten=310n tph=5u tenoff=2.03u tload=2.05u tpdon=2.24u
+.param tpd=10n trec=20n ten=310n tph=5u tenoff=2.25u tload=2.27u tpdon=2.46u
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/spice/channel.spice
@@ -12,7 +12,7 @@ startup: whole channel, EN 300 ns after PD release, 520 ring periods
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 2.03u 0 20p
+tran 10p 2.25u 0 20p
 wrdata startup_waves.txt v(xchan.xcore.n0) v(en) v(xchan.vbn) v(xchan.vbp) v(xchan.vref)
 rusage time
 .endc

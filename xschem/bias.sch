@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 1120 170 0 0 {name=l13 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l14 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l15 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {opens the mirror input} 1020 250 0 0 0.2 0.2 {}
+T {opens the mirror input, with MPIN as a pass gate} 1020 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MNOFF W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l17 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l18 sig_type=std_logic lab=VSS}
@@ -49,6 +49,12 @@ C {devices/lab_pin.sym} 1720 230 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l23 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {holds VBP high in power-down} 1620 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=MPIN W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2020 170 0 0 {name=l201 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l202 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 1980 200 0 0 {name=l203 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2020 200 0 0 {name=l204 sig_type=std_logic lab=VDD}
+T {lvt pass half, keeps IREF below VDD at 1.62 V and -20 C} 1920 250 0 0 0.2 0.2 {}
 T {MIRROR} 200 320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN0 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l25 sig_type=std_logic lab=VBN}

@@ -74,10 +74,10 @@ C {devices/lab_pin.sym} 820 530 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l35 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
 T {VBP diode, L as the starving PMOS} 720 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CBN model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CBN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l38 sig_type=std_logic lab=VSS}
-T {absorbs what the dummies leave of the start charge} 1020 550 0 0 0.2 0.2 {}
+T {absorbs what the dummies leave of the start charge, 30 um still settles by EN at ss, -20 C} 1020 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=CBP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 470 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1400 530 0 0 {name=l40 sig_type=std_logic lab=VBP}
@@ -124,12 +124,12 @@ C {devices/lab_pin.sym} 1420 830 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l66 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {saturated before EN, triode after, cancels the starving NMOS charge} 1320 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 800 0 0 {name=MDP W=11.89 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 800 0 0 {name=MDP W=10.5 L=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 770 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 830 0 0 {name=l69 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l70 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l71 sig_type=std_logic lab=VDD}
-T {saturated before EN, triode after, cancels the starving PMOS charge} 1620 850 0 0 0.2 0.2 {}
+T {saturated before EN, triode after, cancels the starving PMOS charge. hvt so it cancels less at ss, -20 C, where the samplers slow the first periods} 1620 850 0 0 0.2 0.2 {}
 T {VREF DIVIDER} 200 920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MPDIV W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l72 sig_type=std_logic lab=VDD}

@@ -10,8 +10,10 @@ powerdown: supply current in power-down with the reference applied, logic on kit
 .save i(vsupply)
 
 .control
-tran 100p 400n 0 1n
-meas tran supply_avg avg i(vsupply) from=200n to=400n
+* The operating point can leave a latch mid-rail, which draws about 140 uA until it flips
+* near 270 ns at fast, so the current is averaged once the channel has settled.
+tran 100p 3u 0 1n
+meas tran supply_avg avg i(vsupply) from=2u to=3u
 let pd_ua = -supply_avg*1e6
 print pd_ua
 rusage time

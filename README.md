@@ -22,7 +22,13 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-RESULTS_TABLE
+The table below is copied from spec/table.md of the `signoff run` that `.ci/run` made on a fresh clone (commit RUN_COMMIT, 8 cores). Every transistor figure comes from the schematics with estimated wire loads, because no block is drawn yet. Rows of the model, the logic bench and the flow are not built yet and are listed in signoff/pending.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+ROWS
+
+The ring period over the twelve process, supply and temperature combinations of bench ring (bias and fine_core) lies between PMIN and PMAX ns, inside the window of 1.957 to 3.2 ns that the LSB and range limits leave.
 
 ## Using it
 

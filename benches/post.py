@@ -11,7 +11,7 @@ from chrono import decoder                                    # noqa: E402
 from chrono.figures import (analysis_seconds, first_rise_after, read_frame,  # noqa: E402
                             ring_figures)
 from chrono.waves import (WaveError, conversion_errors, crossings, load_wrdata,  # noqa: E402
-                          periods, settled_period)
+                          periods)
 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
@@ -33,9 +33,7 @@ def ring(name):
 
 def conversion():
     time, n0, en, stop, photon = columns("conv_0.txt", 4)
-    t_en = crossings(time, en, VDD / 2, "rise")[0]
-    rises = crossings(time, n0, VDD / 2, "rise")
-    period = settled_period(periods(rises[rises > t_en]))
+    period = ring_figures(time, n0, en, VDD)["period_ns"] * 1e-9
     lsb = period / 8
 
     codes, times = [], []

@@ -22,13 +22,24 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The table below is copied from spec/table.md of the `signoff run` that `.ci/run` made on a fresh clone (commit RUN_COMMIT, 8 cores). Every transistor figure comes from the schematics with estimated wire loads, because no block is drawn yet. Rows of the model, the logic bench and the flow are not built yet and are listed in signoff/pending.
+The figures below come from spec/table.md of the `signoff run` that `.ci/run` made on a fresh clone of commit ddd075c (8 cores, 1115 s for the whole of `.ci/run`). Every transistor figure comes from the schematics with estimated wire loads, because no block is drawn yet. The specification holds lsb and range on the extracted ring, so their extracted re-run stays open with the layout in signoff/pending, as do the rows of the model, the logic bench and the flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-ROWS
+| lsb (T/8, twelve combinations) | at most 400 ps | 354.8 ps | ff, 85 C, 1.98 V | met on the schematic |
+| range (511 T, twelve combinations) | at least 1.0 us | 1.175 us | ff, -20 C, 1.62 V | met on the schematic |
+| startup (period error from period 2) | at most 1% | 0.79% | slow | met on the schematic |
+| conversion (six start-up conversions) | within 1.5 LSB | 0.83 LSB | tt | met on the schematic |
+| frame (photon near 750 ns) | within 1.5 LSB | 0.81 LSB | tt | met on the schematic |
+| active_current | at most 450 uA | 377.9 uA | tt | met on the schematic |
+| powerdown_current | at most 5 uA | 4.30 uA | fast | met on the schematic |
+| dnl (model) | within 0.6 LSB |  | slow | not built, pending |
+| inl (model, stretch) | within 1.0 LSB |  |  | not built |
+| agreement (model against transistors) | within 0.5 LSB |  | tt | not built, pending |
+| logic_bench, logic_reset | 0 failures, 0 unknowns |  |  | not built, pending |
+| setup_slack, hold_slack, route | no negative slack, 0 violations |  |  | not built, pending |
 
-The ring period over the twelve process, supply and temperature combinations of bench ring (bias and fine_core) lies between PMIN and PMAX ns, inside the window of 1.957 to 3.2 ns that the LSB and range limits leave.
+The ring period over the twelve process, supply and temperature combinations of bench ring (bias and fine_core) lies between 2.30 and 2.84 ns, inside the window of 1.957 to 3.2 ns that the LSB and range limits leave.
 
 ## Using it
 
@@ -41,6 +52,8 @@ One conversion at typical, decoded from the shifted-out frame (the figures `code
 The whole check, which is also what CI runs through `.ci/run`:
 
     make check
+
+The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. The design notes in doc/notes record each design failure met so far, with its cause and fix.
 
 `make check` builds the netlists and the logic, runs the pytest tests, then `signoff run` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 

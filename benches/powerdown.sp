@@ -10,8 +10,8 @@ powerdown: supply current in power-down with the reference applied, logic on kit
 .save i(vsupply)
 
 .control
-* The operating point can leave a latch mid-rail, which draws about 140 uA until it flips
-* near 270 ns at fast, so the current is averaged once the channel has settled.
+* The operating point is not the settled power-down state. At fast the current stays near
+* 140 uA until about 270 ns and then decays over microseconds, so it is averaged late.
 tran 100p 3u 0 1n
 meas tran supply_avg avg i(vsupply) from=2u to=3u
 let pd_ua = -supply_avg*1e6

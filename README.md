@@ -22,7 +22,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from spec/table.md of the `signoff run` that `.ci/run` made on a fresh clone of commit ddd075c (8 cores, 1115 s for the whole of `.ci/run`). Every transistor figure comes from the schematics with estimated wire loads, because no block is drawn yet. The specification holds lsb and range on the extracted ring, so their extracted re-run stays open with the layout in signoff/pending, as do the rows of the model, the logic bench and the flow.
+The figures below come from spec/table.md of the `signoff run` that `.ci/run` made on a fresh clone of commit f52e41f (8 cores, 784 s for the whole of `.ci/run`). Every transistor figure comes from the schematics with estimated wire loads, because no block is drawn yet. The specification holds lsb and range on the extracted ring, so their extracted re-run stays open with the layout in signoff/pending, as do the rows of the model, the logic bench and the flow.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

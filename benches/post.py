@@ -25,6 +25,11 @@ def columns(name, count):
     return list(data.values())
 
 
+def read_out(time, en, sdo):
+    t_load = crossings(time, en, VDD / 2, "fall")[0] + LOAD_AFTER_EN
+    return decoder.decode(read_frame(time, sdo, t_load, VDD))
+
+
 def ring(name):
     time, n0, en, *lines = columns(name, 5)
     vbn, vbp, vref = lines
@@ -41,8 +46,7 @@ def conversion():
         time, n0, en, stop, photon, sdo = columns(f"conv_{number}.txt", 5)
         t_en = crossings(time, en, VDD / 2, "rise")[0]
         t_photon = first_rise_after(time, photon, 0.1, t_en - 20e-9)
-        t_load = crossings(time, en, VDD / 2, "fall")[0] + LOAD_AFTER_EN
-        result = decoder.decode(read_frame(time, sdo, t_load, VDD))
+        result = read_out(time, en, sdo)
         codes.append(result.code)
         times.append(t_photon - t_en)
         print(f"code_{number} = {result.code}")
@@ -57,8 +61,7 @@ def frame():
     rises = crossings(time, n0, VDD / 2, "rise")
     rises = rises[(rises > t_en) & (rises < t_stop)]
     period = float(np.mean(periods(rises[1:])))
-    t_load = crossings(time, en, VDD / 2, "fall")[0] + LOAD_AFTER_EN
-    result = decoder.decode(read_frame(time, sdo, t_load, VDD))
+    result = read_out(time, en, sdo)
     if result.code is None:
         raise WaveError("the frame has no hit")
     measured = (t_stop - rises[0]) / (period / 8)

@@ -30,12 +30,13 @@ CF3 F3 0 2f
 CK0 CLK0 0 12f
 CK4 CLK4 0 10f
 
-.save v(sup) v(vdd) v(en) v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(vbn) v(vbp) v(vref) v(clk0) v(clk4) i(vsup)
+.save v(en) v(xcore.n0) v(vbn) v(vbp) v(vref) i(vsup)
 
 .control
 tran 2p 2.25u 0 20p
 
-* POWER-DOWN CURRENT BEFORE PD FALLS
+* EARLY POWER-DOWN CURRENT
+* Taken before PD falls and before the channel has settled, so it only compares designs.
 meas tran idle_avg avg i(vsup) from=2n to=9n
 let idle = -idle_avg*1e6
 echo "idle_ua = $&idle"
@@ -49,7 +50,6 @@ echo "supply_ua = $&supply"
 set wr_singlescale
 set wr_vecnames
 wrdata ring_waves.txt v(xcore.n0) v(en) v(vbn) v(vbp) v(vref)
-wrdata ring_extra.txt v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(vbn) v(vbp) v(clk0) v(clk4)
 rusage time
 .endc
 

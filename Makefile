@@ -51,3 +51,16 @@ blocks: netlists build/netlist/sampler.spice
 
 clean:
 	rm -rf build
+
+# LAYOUT
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+all: layout
+layout: build/layout/fine_core.gds
+
+build/layout/fine_core.gds: layout/fine_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/fine_core.tcl > magic.log 2>&1 < /dev/null || (tail -20 magic.log; exit 1)
+	@test -s $@

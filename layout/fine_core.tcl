@@ -1,0 +1,486 @@
+# Run from build/layout: magic -dnull -noconsole -rcfile sky130A.magicrc fine_core.tcl
+
+set pitch 6.8
+set tiles 7
+set width [expr {$pitch * $tiles}]
+
+# TRACK HEIGHTS IN THE RING BAND
+array set track {VBN 14.8 ENB 15.6 X 16.4 N3 17.2 N2 18.0 N1 18.8 N0 19.6 EN 20.4 VBP 21.2}
+set stub_top 19.785
+
+# PRIMITIVES
+
+proc ongrid {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [ongrid [expr {min($x1, $x2)}]]um [ongrid [expr {min($y1, $y2)}]]um \
+        [ongrid [expr {max($x1, $x2)}]]um [ongrid [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc wire {layer width args} {
+    set half [expr {$width / 2.0}]
+    set points $args
+    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
+        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
+}
+
+proc m2 {args} { wire metal2 0.2 {*}$args }
+proc m3 {args} { wire metal3 0.4 {*}$args }
+proc m4 {args} { wire metal4 0.4 {*}$args }
+
+# Column vias stretch along the column so that the widened metal1 keeps its
+# spacing to the next finger at 0.44 um pitch.
+proc via1_column {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc via1 {x y} {
+    square via1 $x $y 0.13
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    square metal2 $x $y 0.16
+}
+
+proc via2 {x y} {
+    square via2 $x $y 0.14
+    square metal2 $x $y 0.185
+    square metal3 $x $y 0.185
+}
+
+proc via3 {x y} {
+    square via3 $x $y 0.16
+    square metal3 $x $y 0.25
+    square metal4 $x $y 0.165
+}
+
+proc tap {kind x1 x2 y} {
+    set contact [expr {$kind eq "n" ? "nsubdiffcont" : "psubdiffcont"}]
+    set diffusion [expr {$kind eq "n" ? "nsubdiff" : "psubdiff"}]
+    rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
+    rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+    rect locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
+    rect viali $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
+}
+
+proc rail {kind x1 x2 y} {
+    tap $kind [expr {$x1 + 0.3}] [expr {$x2 - 0.3}] $y
+    rect metal1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
+}
+
+# DEVICES
+# A device is one kit generator cell placed with its gate centre at (x, y).
+# Pads are "top", "bottom" or "both"; w is the width of one finger.
+
+array set cellcache {}
+
+proc device {name type w l nf x y pads} {
+    global cellcache dev
+    set topc [expr {$pads ne "bottom"}]
+    set botc [expr {$pads ne "top"}]
+    set key "$type $w $l $nf $topc $botc"
+    if {![info exists cellcache($key)]} {
+        set cellcache($key) [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+            w $w l $l nf $nf guard 0 topc $topc botc $botc]
+    }
+    # A generator cell without one of its gate contacts is centred on the
+    # remaining contact and diffusion, so move it back onto the channel.
+    set shift [expr {[string match n* $type] ? 0.155 : 0.18}]
+    set origin [expr {$y - ($topc - $botc) * -$shift}]
+    getcell $cellcache($key) child 0 0 parent ${x}um [ongrid $origin]um
+    identify $name
+    set columns {}
+    set spacing [expr {$l + 0.29}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend columns [expr {$x + ($i - $nf / 2.0) * $spacing}]
+    }
+    set dev($name) [dict create x $x y $y w $w l $l nf $nf columns $columns \
+        bottom [expr {$y - $w / 2.0}] top [expr {$y + $w / 2.0}]]
+}
+
+proc column {name i} {
+    global dev
+    return [lindex [dict get $dev($name) columns] $i]
+}
+
+proc edge {name side} {
+    global dev
+    return [dict get $dev($name) $side]
+}
+
+# Via on column i at height y
+proc tapcol {name i y} {
+    via1_column [column $name $i] $y
+    return [column $name $i]
+}
+
+# Gate via beyond the diffusion on the given side, offset along x by dx;
+# the pads of a multi-finger device are joined first.
+proc gate {name side {dx 0} {reach 0}} {
+    global dev
+    set d $dev($name)
+    set x [dict get $d x]
+    set nf [dict get $d nf]
+    set l [dict get $d l]
+    if {$side eq "top"} {
+        set y [expr {[dict get $d top] + 0.32}]
+    } else {
+        set y [expr {[dict get $d bottom] - 0.32}]
+    }
+    if {$nf > 1 || $reach != 0} {
+        set half [expr {max(0.145, $l / 2.0 - 0.02)}]
+        set first [expr {[column $name 0] + ($l + 0.29) / 2.0 - $half}]
+        set last [expr {[column $name $nf] - ($l + 0.29) / 2.0 + $half}]
+        if {$reach != 0} { set last [expr {max($last, $x + $dx + 0.18)}] }
+        set sign [expr {$side eq "top" ? 1 : -1}]
+        set base [expr {$side eq "top" ? [dict get $d top] : [dict get $d bottom]}]
+        rect metal1 $first [expr {$base + $sign * 0.205}] $last [expr {$base + $sign * 0.39}]
+    }
+    via1 [expr {$x + $dx}] $y
+    return [list [expr {$x + $dx}] $y]
+}
+
+# Extend column i in metal1 to the height y (a rail)
+proc strap {name i y} {
+    set x [column $name $i]
+    set from [expr {$y > [edge $name top] ? [edge $name top] : [edge $name bottom]}]
+    rect metal1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $y
+}
+
+# RING STAGE
+# Stage devices sit in one column pair of the tile; every stage and dummy has
+# the same placement, so each node sees the same wires.
+
+proc stage_devices {k X wp wn} {
+    device MPS$k pfet_01v8 $wp 0.5 4 [expr {$X + 2.2}] [expr {26.2 + $wp / 2.0}] bottom
+    device MPW$k pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] 23.7 bottom
+    device MPR$k pfet_01v8 0.42 0.15 1 [expr {$X + 3.56}] 23.7 bottom
+    device MNW$k nfet_01v8_lvt 3 0.15 1 [expr {$X + 1.6}] 12.2 top
+    device MNR$k nfet_01v8 0.42 0.15 1 [expr {$X + 3.5}] 12.2 top
+    device MNS$k nfet_01v8 $wn 0.5 1 [expr {$X + 1.775}] [expr {10.2 - $wn / 2.0}] bottom
+    foreach i {0 2 4} { strap MPS$k $i 34.4 }
+
+    # Q joins the switch and the starving device in metal1
+    set x [column MNW$k 0]
+    rect metal1 [expr {$x - 0.115}] 10.2 [expr {$x + 0.115}] 10.7
+}
+
+proc stage {k X wp wn input output} {
+    global track stub_top
+    stage_devices $k $X $wp $wn
+
+    # P: starving PMOS to switch and bypass
+    tapcol MPS$k 1 26.5
+    tapcol MPS$k 3 26.5
+    tapcol MPW$k 0 24.9
+    tapcol MPR$k 0 23.7
+    m2 [expr {$X + 1.18}] 24.9 [expr {$X + 1.18}] 26.5
+    m2 [expr {$X + 3.34}] 26.5 [expr {$X + 3.34}] 23.7
+    rect metal2 [expr {$X + 1.05}] 26.32 [expr {$X + 3.44}] 26.68
+
+    # VDD of the bypass through the last starving finger
+    tapcol MPR$k 1 23.7
+    tapcol MPS$k 4 27.2
+    m2 [expr {$X + 3.78}] 23.7 [expr {$X + 3.78}] 27.2
+
+    # Q: switch to bypass
+    tapcol MNW$k 0 11.0
+    tapcol MNR$k 0 12.2
+    m2 [expr {$X + 1.38}] 11.0 [expr {$X + 3.28}] 11.0 [expr {$X + 3.28}] 12.2
+
+    # VSS of the starving NMOS and the bypass
+    set bottom [edge MNS$k bottom]
+    tapcol MNS$k 1 [expr {$bottom + 0.3}]
+    m2 [expr {$X + 2.17}] [expr {$bottom + 0.3}] [expr {$X + 2.17}] 0.24
+    via1 [expr {$X + 2.17}] 0.24
+    tapcol MNR$k 1 12.2
+    m2 [expr {$X + 3.72}] 12.2 [expr {$X + 3.72}] 0.24
+    via1 [expr {$X + 3.72}] 0.24
+
+    # VBN
+    lassign [gate MNS$k bottom -0.1] x y
+    m2 $x $y [expr {$X + 0.4}] $y [expr {$X + 0.4}] $track(VBN)
+    via2 [expr {$X + 0.4}] $track(VBN)
+
+    # ENB
+    lassign [gate MNR$k top] x y
+    m2 $x $y $x $track(ENB)
+    via2 $x $track(ENB)
+
+    # VBP
+    lassign [gate MPS$k bottom [expr {4.6 - 2.2}] 1] x y
+    m2 $x $y $x $track(VBP)
+    via2 $x $track(VBP)
+
+    # EN
+    lassign [gate MPR$k bottom] x y
+    m2 $x $y $x $track(EN)
+    via2 $x $track(EN)
+
+    # Input across the band
+    lassign [gate MPW$k bottom] xp yp
+    lassign [gate MNW$k top] xn yn
+    m2 $xp $yp [expr {$X + 0.9}] $yp [expr {$X + 0.9}] $yn $xn $yn
+    via2 [expr {$X + 0.9}] $track($input)
+
+    # Output across the band
+    tapcol MPW$k 1 23.2
+    tapcol MNW$k 1 12.7
+    m2 [expr {$X + 1.82}] 23.2 [expr {$X + 2.4}] 23.2 [expr {$X + 2.4}] 12.7 [expr {$X + 1.82}] 12.7
+    via2 [expr {$X + 2.4}] $track($output)
+
+    # Node stub down to the buffer and the sampler
+    via2 [expr {$X + 5.3}] $track($output)
+}
+
+# Dummy stage: the same devices with every terminal on its own rail
+proc stage_dummy {k X} {
+    stage_devices $k $X 6.91 7.53
+    foreach i {1 3} { strap MPS$k $i 34.4 }
+
+    lassign [gate MPS$k bottom [expr {4.6 - 2.2}] 1] x y
+    m2 $x $y $x 34.54
+    via1 $x 34.54
+
+    tapcol MPW$k 0 24.9
+    tapcol MPW$k 1 24.9
+    rect metal2 [expr {$X + 1.05}] 24.72 [expr {$X + 1.95}] 25.08
+    lassign [gate MPW$k bottom] x y
+    m2 $x $y $x 34.54
+    via1 $x 34.54
+
+    tapcol MPR$k 0 23.7
+    tapcol MPR$k 1 23.7
+    rect metal2 [expr {$X + 3.21}] 23.52 [expr {$X + 3.91}] 23.88
+    gate MPR$k bottom
+    rect metal2 [expr {$X + 3.40}] 23.17 [expr {$X + 3.72}] 23.7
+    m2 [expr {$X + 3.78}] 23.7 [expr {$X + 3.78}] 34.54
+    via1 [expr {$X + 3.78}] 34.54
+
+    set bottom [edge MNS$k bottom]
+    tapcol MNS$k 0 [expr {$bottom + 0.3}]
+    tapcol MNS$k 1 [expr {$bottom + 0.3}]
+    rect metal2 [expr {$X + 1.25}] [expr {$bottom + 0.12}] [expr {$X + 2.30}] [expr {$bottom + 0.48}]
+    lassign [gate MNS$k bottom -0.1] x y
+    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$bottom + 0.3}]
+    m2 [expr {$X + 2.17}] [expr {$bottom + 0.3}] [expr {$X + 2.17}] 0.24
+    via1 [expr {$X + 2.17}] 0.24
+
+    tapcol MNW$k 0 11.0
+    tapcol MNW$k 1 11.0
+    rect metal2 [expr {$X + 1.25}] 10.82 [expr {$X + 1.95}] 11.18
+    gate MNW$k top
+    rect metal2 [expr {$X + 1.69}] 11.0 [expr {$X + 1.95}] 14.02
+
+    tapcol MNR$k 0 12.2
+    tapcol MNR$k 1 12.2
+    rect metal2 [expr {$X + 3.15}] 12.02 [expr {$X + 3.85}] 12.38
+    gate MNR$k top
+    rect metal2 [expr {$X + 3.34}] 12.2 [expr {$X + 3.66}] 12.73
+    m2 [expr {$X + 3.72}] 12.2 [expr {$X + 3.72}] 0.24
+    via1 [expr {$X + 3.72}] 0.24
+}
+
+# START CELL AND EN INVERTER
+proc start_block {X} {
+    global track
+    device MPA1 pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] 23.7 bottom
+    device MPA2 pfet_01v8_lvt 3 0.35 1 [expr {$X + 3.0}] 23.7 bottom
+    device MPEN pfet_01v8 0.84 0.15 1 [expr {$X + 4.5}] 23.7 bottom
+    device MNA1 nfet_01v8_lvt 1.5 0.15 1 [expr {$X + 1.5}] 12.2 top
+    device MNA2 nfet_01v8_lvt 2 0.15 1 [expr {$X + 3.0}] 12.2 top
+    device MNL3 nfet_01v8 1.5 0.15 1 [expr {$X + 4.2}] 12.2 top
+    device MNEN nfet_01v8 0.42 0.15 1 [expr {$X + 5.8}] 12.2 top
+
+    # Rails
+    strap MPA1 1 34.4
+    strap MPA2 1 34.4
+    strap MPEN 1 34.4
+    strap MNA2 1 0.4
+    strap MNL3 0 0.4
+    strap MNL3 1 0.4
+    strap MNEN 1 0.4
+
+    # N3 and EN gates
+    lassign [gate MPA1 bottom] x1 y1
+    lassign [gate MNA1 top] x2 y2
+    m2 $x1 $y1 $x2 $y2
+    via2 $x1 $track(N3)
+    lassign [gate MNL3 top] x y
+    m2 $x $y $x $track(N3)
+    via2 $x $track(N3)
+    lassign [gate MPA2 bottom] x1 y1
+    lassign [gate MNA2 top] x2 y2
+    m2 $x1 $y1 $x2 $y2
+    via2 $x1 $track(EN)
+    lassign [gate MPEN bottom] x y
+    m2 $x $y $x $track(EN)
+    via2 $x $track(EN)
+    lassign [gate MNEN top] x y
+    m2 $x $y $x $track(EN)
+    via2 $x $track(EN)
+
+    # X
+    tapcol MPA1 0 24.5
+    tapcol MPA2 0 24.5
+    tapcol MNA1 0 12.5
+    m2 [column MPA2 0] 24.5 [expr {$X + 0.6}] 24.5 [expr {$X + 0.6}] 12.5 [column MNA1 0] 12.5
+    via2 [expr {$X + 0.6}] $track(X)
+
+    # XS
+    tapcol MNA1 1 11.7
+    tapcol MNA2 0 11.7
+    m2 [column MNA1 1] 11.7 [column MNA2 0] 11.7
+
+    # ENB
+    tapcol MPEN 0 23.7
+    tapcol MNEN 0 12.2
+    m2 [column MPEN 0] 23.7 [expr {$X + 5.1}] 23.7 [expr {$X + 5.1}] 12.2 [column MNEN 0] 12.2
+    via2 [expr {$X + 5.1}] $track(ENB)
+}
+
+# NODE BUFFER
+# Pass gate, B inverter and input inverter from left to right; the node
+# arrives on the stub at X + 5.3.
+proc buffer {k X} {
+    device MNT$k nfet_01v8 0.42 0.15 1 [expr {$X + 1.2}] -2.0 bottom
+    device MPT$k pfet_01v8 0.42 0.15 1 [expr {$X + 1.2}] -6.5 top
+    device MNM$k nfet_01v8 1.2 0.15 1 [expr {$X + 3.0}] -2.0 bottom
+    device MPM$k pfet_01v8 2.4 0.15 1 [expr {$X + 3.0}] -6.5 top
+    device MNB$k nfet_01v8_lvt 1 0.15 1 [expr {$X + 4.6}] -2.0 bottom
+    device MPB$k pfet_01v8 2 0.15 1 [expr {$X + 4.6}] -6.5 top
+    strap MNM$k 1 0.1
+    strap MNB$k 1 0.1
+    strap MPM$k 1 -9.1
+    strap MPB$k 1 -9.1
+
+    # Node to the input inverter
+    lassign [gate MNB$k bottom] x1 y1
+    lassign [gate MPB$k top] x2 y2
+    m2 $x1 $y1 $x2 $y2
+    m2 $x1 -4.0 [expr {$X + 5.3}] -4.0
+
+    # B
+    foreach {name x} [list MNB$k 3.8 MNT$k 0.5] {
+        tapcol $name 0 -2.0
+        tapcol [string map {MN MP} $name] 0 -6.5
+        m2 [column $name 0] -2.0 [expr {$X + $x}] -2.0 [expr {$X + $x}] -6.5 [column $name 0] -6.5
+        via2 [expr {$X + $x}] -3.6
+    }
+    lassign [gate MNM$k bottom] x1 y1
+    lassign [gate MPM$k top] x2 y2
+    m2 $x1 $y1 $x2 $y2
+    via2 $x1 -3.6
+    m3 [expr {$X + 0.5}] -3.6 [expr {$X + 3.8}] -3.6
+
+    # M and T
+    foreach {name x} [list MNM$k 2.4 MNT$k 1.9] {
+        set i [expr {$name eq "MNT$k" ? 1 : 0}]
+        tapcol $name $i -2.0
+        tapcol [string map {MN MP} $name] $i -6.5
+        m2 [column $name $i] -2.0 [expr {$X + $x}] -2.0 [expr {$X + $x}] -6.5 [column $name $i] -6.5
+    }
+
+    # Pass gate held on by the rails
+    lassign [gate MNT$k bottom] x y
+    via2 $x $y
+    m3 $x $y [expr {$X - 0.1}] $y
+    via2 [expr {$X - 0.1}] $y
+    m2 [expr {$X - 0.1}] $y [expr {$X - 0.1}] -9.26
+    via1 [expr {$X - 0.1}] -9.26
+    lassign [gate MPT$k top] x y
+    via2 $x $y
+    m3 $x $y [expr {$X - 0.7}] $y
+    via2 [expr {$X - 0.7}] $y
+    m2 [expr {$X - 0.7}] $y [expr {$X - 0.7}] 0.24
+    via1 [expr {$X - 0.7}] 0.24
+}
+
+# CLOCK DRIVERS
+proc drivers {X bufferX} {
+    device MNC0 nfet_01v8 2 0.15 1 [expr {$X + 1.5}] -2.0 bottom
+    device MPC0 pfet_01v8 4 0.15 1 [expr {$X + 1.5}] -6.5 top
+    device MND0 nfet_01v8 2 0.15 1 [expr {$X + 3.9}] -2.0 bottom
+    device MPD0 pfet_01v8 4 0.15 1 [expr {$X + 3.9}] -6.5 top
+    foreach name {MNC0 MND0} { strap $name 1 0.1 }
+    foreach name {MPC0 MPD0} { strap $name 1 -9.1 }
+
+    foreach {n p out bus y from} [list MNC0 MPC0 0.6 T0 -4.6 1.9 MND0 MPD0 3.0 M0 -5.5 2.4] {
+        lassign [gate $n bottom] x1 y1
+        lassign [gate $p top] x2 y2
+        m2 $x1 $y1 $x2 $y
+        rect metal2 [expr {$x1 - 0.185}] $y [expr {$x1 + 0.185}] $y2
+        via2 $x1 $y
+        via3 $x1 $y
+        set source [expr {$bufferX + $from}]
+        via2 $source $y
+        via3 $source $y
+        m4 $x1 $y $source $y
+
+        tapcol $n 0 -2.0
+        tapcol $p 0 -6.5
+        m2 [column $n 0] -2.0 [expr {$X + $out}] -2.0 [expr {$X + $out}] -6.5 [column $p 0] -6.5
+    }
+}
+
+# TOP CELL
+drc off
+load fine_core -force
+
+set xs {}
+for {set i 0} {$i < $tiles} {incr i} { lappend xs [expr {$i * $pitch}] }
+lassign $xs xstart xleft x0 x1 x2 x3 xright
+
+start_block $xstart
+stage_dummy L $xleft
+stage 0 $x0 7.7 8.7 X N0
+stage 1 $x1 6.91 7.53 N0 N1
+stage 2 $x2 6.91 7.53 N1 N2
+stage 3 $x3 6.91 7.53 N2 N3
+stage_dummy R $xright
+
+foreach k {0 1 2 3} {
+    buffer $k [set x$k]
+}
+drivers $xleft $x0
+
+# RAILS, WELLS AND TRACKS
+rail n 0 $width 34.54
+rail p 0 $width 0.24
+rail n 0 $width -9.26
+rect nwell -0.4 21.0 [expr {$width + 0.4}] 35.2
+rect nwell -0.4 -9.9 [expr {$width + 0.4}] -4.2
+foreach name [array names track] {
+    m3 0 $track($name) $width $track($name)
+}
+
+# PORTS
+proc port {name layer x y} {
+    box values [ongrid [expr {$x - 0.05}]]um [ongrid [expr {$y - 0.05}]]um \
+        [ongrid [expr {$x + 0.05}]]um [ongrid [expr {$y + 0.05}]]um
+    label $name c $layer
+}
+
+port VDD metal1 0.2 34.54
+port VSS metal1 0.2 0.24
+port EN metal3 0.3 $track(EN)
+port VBN metal3 0.3 $track(VBN)
+port VBP metal3 0.3 $track(VBP)
+port CLK0 metal2 [expr {$xleft + 0.6}] -4.0
+port CLK4 metal2 [expr {$xleft + 3.0}] -4.0
+
+# OUTPUT
+select top cell
+property FIXED_BBOX {}
+gds write fine_core.gds
+if {![info exists keep_open]} { quit -noprompt }

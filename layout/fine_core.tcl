@@ -7,6 +7,7 @@ set width [expr {$pitch * $tiles}]
 # TRACK HEIGHTS IN THE RING BAND
 array set track {VBN 14.8 ENB 15.6 X 16.4 N3 17.2 N2 18.0 N1 18.8 N0 19.6 EN 20.4 VBP 21.2}
 set stub_top 19.785
+set stub_end -9.7
 
 # PRIMITIVES
 
@@ -433,6 +434,165 @@ proc drivers {X bufferX} {
     }
 }
 
+# SAMPLER TILE
+# Rows of devices, each with a channel of metal3 tracks on its open side.
+# Columns take the near tracks and gates the far ones, so that no column
+# line runs beside a gate via; a net used both ways gets two tracks, which
+# its metal4 line joins.
+set sampler_verticals {FB 0.4 F 1.1 ON 1.8 OP 2.5 XN 3.2 XP 3.9 CLK 4.6 IN 5.3}
+
+proc row_tracks {devices} {
+    set tracks {}
+    foreach group {columns gates} {
+        foreach spec $devices {
+            lassign $spec name type w l x col0 col1 gate
+            set nets [expr {$group eq "columns" ? [list $col0 $col1] : [list $gate]}]
+            foreach net $nets {
+                if {$net in {VDD VSS}} continue
+                if {[lsearch -exact $tracks "$group $net"] < 0} { lappend tracks "$group $net" }
+            }
+        }
+    }
+    return $tracks
+}
+
+# Rail height for an upward row whose farthest track sits one pitch below y
+proc rail_under {y devices} {
+    set widest 0
+    foreach spec $devices { set widest [expr {max($widest, [lindex $spec 2])}] }
+    set count [llength [row_tracks $devices]]
+    return [expr {$y - 0.8 - 0.8 * ($count - 1) - 0.9 - $widest - 0.64}]
+}
+
+proc sampler_row {k X kind side edge rail devices} {
+    global sampler_verticals dev
+    array set vertical $sampler_verticals
+    set sign [expr {$side eq "down" ? -1 : 1}]
+    set rails {VDD VSS}
+
+    # Devices, aligned on the rail side
+    set widest 0
+    foreach spec $devices {
+        lassign $spec name type w l x col0 col1 gate
+        set widest [expr {max($widest, $w)}]
+        set y [expr {$edge + $sign * $w / 2.0}]
+        device $name$k $type $w $l 1 [expr {$X + $x}] $y [expr {$side eq "down" ? "bottom" : "top"}]
+    }
+
+    set tracks [row_tracks $devices]
+    set first [expr {$edge + $sign * ($widest + 0.9)}]
+    set height {}
+    set i 0
+    foreach entry $tracks {
+        dict set height $entry [expr {$first + $sign * 0.8 * $i}]
+        incr i
+    }
+
+    # Terminals
+    set reach {}
+    foreach spec $devices {
+        lassign $spec name type w l x col0 col1 gate
+        set name $name$k
+        set centre [dict get $dev($name) y]
+        foreach net [list $col0 $col1] i {0 1} {
+            set cx [column $name $i]
+            if {$net in $rails} {
+                strap $name $i [expr {$rail - $sign * 0.1}]
+                continue
+            }
+            set ty [dict get $height "columns $net"]
+            via1_column $cx $centre
+            m2 $cx $centre $cx $ty
+            via2 $cx $ty
+            dict lappend reach "columns $net" $cx
+        }
+        set gx [dict get $dev($name) x]
+        set pad [expr {$side eq "down" ? [edge $name bottom] - 0.32 : [edge $name top] + 0.32}]
+        set ty [dict get $height "gates $gate"]
+        wire metal1 0.2 $gx $pad $gx $ty
+        via1 $gx $ty
+        via2 $gx $ty
+        dict lappend reach "gates $gate" $gx
+    }
+
+    # Tracks and their metal4 taps
+    foreach entry $tracks {
+        set net [lindex $entry 1]
+        set ty [dict get $height $entry]
+        set xs [dict get $reach $entry]
+        if {[info exists vertical($net)]} {
+            set vx [expr {$X + $vertical($net)}]
+            lappend xs $vx
+            via3 $vx $ty
+            global sampler_reach
+            lappend sampler_reach($k,$net) $ty
+        }
+        if {$net eq "REF"} {
+            global ref_track
+            set ref_track $ty
+            set xs [list [expr {$X - 0.9}] [expr {$X + 5.9}]]
+        }
+        m3 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty
+    }
+    return [expr {$first + $sign * 0.8 * ([llength $tracks] - 1)}]
+}
+
+proc sampler {k X} {
+    global sampler_verticals sampler_reach sampler_rails stub_end
+    array unset sampler_reach $k,*
+    set rows_b {
+        {MRN pfet_01v8 0.42 0.15 0.4 ON VDD CLK}
+        {MRXN pfet_01v8 0.42 0.15 2.0 XN VDD CLK}
+        {MFP1 pfet_01v8 0.42 0.15 3.6 F VDD OP}
+        {MFP2 pfet_01v8 0.42 0.15 5.2 F VDD FB}
+    }
+    set rows_d {
+        {MINP nfet_01v8 3 0.6 0.4 XP TAIL IN}
+        {MTAIL nfet_01v8 3 0.15 2.8 TAIL VSS CLK}
+        {MINN nfet_01v8 3 0.6 5.2 XN TAIL REF}
+    }
+    set rows_f {
+        {MFN1 nfet_01v8 0.42 0.15 0.4 SF VSS OP}
+        {MFN2 nfet_01v8 0.42 0.15 2.0 F SF FB}
+        {MBN2 nfet_01v8 0.42 0.15 3.6 FB SB F}
+        {MBN1 nfet_01v8 0.42 0.15 5.2 SB VSS ON}
+    }
+
+    set a [sampler_row $k $X p down -9.9 -9.26 {
+        {MRXP pfet_01v8 0.42 0.15 0.4 XP VDD CLK}
+        {MRP pfet_01v8 0.42 0.15 2.0 OP VDD CLK}
+        {MLPP pfet_01v8 1 0.15 3.6 OP VDD ON}
+        {MLPN pfet_01v8 1 0.15 5.2 ON VDD OP}
+    }]
+    set rail1 [rail_under $a $rows_b]
+    sampler_row $k $X p up [expr {$rail1 + 0.64}] $rail1 $rows_b
+    set c [sampler_row $k $X p down [expr {$rail1 - 0.64}] $rail1 {
+        {MBP1 pfet_01v8 0.42 0.15 1.2 FB VDD ON}
+        {MBP2 pfet_01v8 0.42 0.15 4.0 FB VDD F}
+    }]
+    set rail2 [rail_under $c $rows_d]
+    sampler_row $k $X n up [expr {$rail2 + 0.64}] $rail2 $rows_d
+    set e [sampler_row $k $X n down [expr {$rail2 - 0.64}] $rail2 {
+        {MLNP nfet_01v8 2 0.15 1.2 OP XP ON}
+        {MLNN nfet_01v8 2 0.15 4.0 ON XN OP}
+    }]
+    set rail3 [rail_under $e $rows_f]
+    sampler_row $k $X n up [expr {$rail3 + 0.64}] $rail3 $rows_f
+    set sampler_rails [list $rail1 $rail2 $rail3 $c]
+
+    # Node from the stub
+    via2 [expr {$X + 5.3}] $stub_end
+    via3 [expr {$X + 5.3}] $stub_end
+    lappend sampler_reach($k,IN) $stub_end
+
+    # Net lines in metal4
+    foreach {net x} $sampler_verticals {
+        set ys $sampler_reach($k,$net)
+        if {$net eq "CLK"} { lappend ys [expr {$rail3 - 1.2}] }
+        m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
+    }
+}
+
 # TOP CELL
 drc off
 load fine_core -force
@@ -450,16 +610,41 @@ stage 3 $x3 6.91 7.53 N2 N3
 stage_dummy R $xright
 
 foreach k {0 1 2 3} {
-    buffer $k [set x$k]
+    set X [set x$k]
+    m2 [expr {$X + 5.3}] $stub_top [expr {$X + 5.3}] $stub_end
+    buffer $k $X
+    sampler $k $X
 }
 drivers $xleft $x0
+lassign $sampler_rails rail1 rail2 rail3 lowest
+
+# STOP tree: the same path from its root to every sampler
+set branch [expr {$rail3 - 1.2}]
+set trunk [expr {$branch - 1.0}]
+set left [expr {($x0 + $x1) / 2.0 + 4.6}]
+set right [expr {($x2 + $x3) / 2.0 + 4.6}]
+set root [expr {($left + $right) / 2.0}]
+m4 [expr {$x0 + 4.6}] $branch [expr {$x1 + 4.6}] $branch
+m4 [expr {$x2 + 4.6}] $branch [expr {$x3 + 4.6}] $branch
+m4 $left $branch $left $trunk $right $trunk $right $branch
 
 # RAILS, WELLS AND TRACKS
-rail n 0 $width 34.54
-rail p 0 $width 0.24
-rail n 0 $width -9.26
-rect nwell -0.4 21.0 [expr {$width + 0.4}] 35.2
-rect nwell -0.4 -9.9 [expr {$width + 0.4}] -4.2
+set outer [expr {$width + 1.2}]
+foreach {kind y} [list n 34.54 p 0.24 n -9.26 n $rail1 p $rail2 p $rail3] {
+    rail $kind -1.2 $outer $y
+    set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
+    lappend rails($supply) $y
+}
+
+# Rails joined at both ends of the row
+foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [expr {$width + 0.4}]]] {
+    foreach x $xs {
+        m2 $x [tcl::mathfunc::min {*}$rails($supply)] $x [tcl::mathfunc::max {*}$rails($supply)]
+        foreach y $rails($supply) { via1 $x $y }
+    }
+}
+rect nwell -1.5 21.0 [expr {$width + 1.5}] 35.2
+rect nwell -1.5 [expr {$rail1 - 0.64 - 0.42 - 0.5}] [expr {$width + 1.5}] -4.2
 foreach name [array names track] {
     m3 0 $track($name) $width $track($name)
 }
@@ -478,6 +663,11 @@ port VBN metal3 0.3 $track(VBN)
 port VBP metal3 0.3 $track(VBP)
 port CLK0 metal2 [expr {$xleft + 0.6}] -4.0
 port CLK4 metal2 [expr {$xleft + 3.0}] -4.0
+port STOP metal4 $root $trunk
+port VREF metal3 [expr {$x0 - 0.5}] $ref_track
+foreach k {0 1 2 3} {
+    port F$k metal4 [expr {[set x$k] + 1.1}] [lindex $sampler_reach($k,F) 0]
+}
 
 # OUTPUT
 select top cell

@@ -64,3 +64,6 @@ build/layout/fine_core.gds: layout/fine_core.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/fine_core.tcl > magic.log 2>&1 < /dev/null || (tail -20 magic.log; exit 1)
 	@test -s $@
+
+layout-png: build/layout/fine_core.gds layout/png.py
+	$(KLAYOUT_PYTHON) layout/png.py $< doc/layout.png

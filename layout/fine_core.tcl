@@ -5,8 +5,16 @@ set tiles 7
 set width [expr {$pitch * $tiles}]
 
 # TRACK HEIGHTS IN THE RING BAND
-array set track {VBN 14.8 ENB 15.6 X 16.4 N3 17.2 N2 18.0 N1 18.8 N0 19.6 EN 20.4 VBP 21.2}
-set stub_top 19.785
+# Node tracks sit at twice the pitch of the others to cut their coupling.
+array set track {VBN 14.8 ENB 15.6 X 16.4 N3 17.6 N2 19.2 N1 20.8 N0 22.4 EN 23.6 VBP 24.4}
+set stub_top 22.585
+
+# The PMOS half of the ring is drawn at these heights plus lift.
+set lift 3.2
+proc up {y} {
+    global lift
+    return [expr {$y + $lift}]
+}
 set stub_end -9.7
 
 # PRIMITIVES
@@ -163,13 +171,13 @@ proc strap {name i y} {
 # the same placement, so each node sees the same wires.
 
 proc stage_devices {k X wp wn} {
-    device MPS$k pfet_01v8 $wp 0.5 4 [expr {$X + 2.2}] [expr {26.2 + $wp / 2.0}] bottom
-    device MPW$k pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] 23.7 bottom
-    device MPR$k pfet_01v8 0.42 0.15 1 [expr {$X + 3.56}] 23.7 bottom
+    device MPS$k pfet_01v8 $wp 0.5 4 [expr {$X + 2.2}] [expr {[up 26.2] + $wp / 2.0}] bottom
+    device MPW$k pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] [up 23.7] bottom
+    device MPR$k pfet_01v8 0.42 0.15 1 [expr {$X + 3.56}] [up 23.7] bottom
     device MNW$k nfet_01v8_lvt 3 0.15 1 [expr {$X + 1.6}] 12.2 top
     device MNR$k nfet_01v8 0.42 0.15 1 [expr {$X + 3.5}] 12.2 top
     device MNS$k nfet_01v8 $wn 0.5 1 [expr {$X + 1.775}] [expr {10.2 - $wn / 2.0}] bottom
-    foreach i {0 2 4} { strap MPS$k $i 34.4 }
+    foreach i {0 2 4} { strap MPS$k $i [up 34.4] }
 
     # Q joins the switch and the starving device in metal1
     set x [column MNW$k 0]
@@ -181,18 +189,18 @@ proc stage {k X wp wn input output} {
     stage_devices $k $X $wp $wn
 
     # P: starving PMOS to switch and bypass
-    tapcol MPS$k 1 26.5
-    tapcol MPS$k 3 26.5
-    tapcol MPW$k 0 24.9
-    tapcol MPR$k 0 23.7
-    m2 [expr {$X + 1.18}] 24.9 [expr {$X + 1.18}] 26.5
-    m2 [expr {$X + 3.34}] 26.5 [expr {$X + 3.34}] 23.7
-    rect metal2 [expr {$X + 1.05}] 26.32 [expr {$X + 3.44}] 26.68
+    tapcol MPS$k 1 [up 26.5]
+    tapcol MPS$k 3 [up 26.5]
+    tapcol MPW$k 0 [up 24.9]
+    tapcol MPR$k 0 [up 23.7]
+    m2 [expr {$X + 1.18}] [up 24.9] [expr {$X + 1.18}] [up 26.5]
+    m2 [expr {$X + 3.34}] [up 26.5] [expr {$X + 3.34}] [up 23.7]
+    rect metal2 [expr {$X + 1.05}] [up 26.32] [expr {$X + 3.44}] [up 26.68]
 
     # VDD of the bypass through the last starving finger
-    tapcol MPR$k 1 23.7
-    tapcol MPS$k 4 27.2
-    m2 [expr {$X + 3.78}] 23.7 [expr {$X + 3.78}] 27.2
+    tapcol MPR$k 1 [up 23.7]
+    tapcol MPS$k 4 [up 27.2]
+    m2 [expr {$X + 3.78}] [up 23.7] [expr {$X + 3.78}] [up 27.2]
 
     # Q: switch to bypass
     tapcol MNW$k 0 11.0
@@ -235,9 +243,9 @@ proc stage {k X wp wn input output} {
     via2 [expr {$X + 0.9}] $track($input)
 
     # Output across the band
-    tapcol MPW$k 1 23.2
+    tapcol MPW$k 1 [up 23.2]
     tapcol MNW$k 1 12.7
-    m2 [expr {$X + 1.82}] 23.2 [expr {$X + 2.4}] 23.2 [expr {$X + 2.4}] 12.7 [expr {$X + 1.82}] 12.7
+    m2 [expr {$X + 1.82}] [up 23.2] [expr {$X + 2.4}] [up 23.2] [expr {$X + 2.4}] 12.7 [expr {$X + 1.82}] 12.7
     via2 [expr {$X + 2.4}] $track($output)
 
     # Node stub down to the buffer and the sampler
@@ -247,26 +255,26 @@ proc stage {k X wp wn input output} {
 # Dummy stage: the same devices with every terminal on its own rail
 proc stage_dummy {k X} {
     stage_devices $k $X 6.91 7.53
-    foreach i {1 3} { strap MPS$k $i 34.4 }
+    foreach i {1 3} { strap MPS$k $i [up 34.4] }
 
     lassign [gate MPS$k bottom [expr {4.6 - 2.2}] 1] x y
-    m2 $x $y $x 34.54
-    via1 $x 34.54
+    m2 $x $y $x [up 34.54]
+    via1 $x [up 34.54]
 
-    tapcol MPW$k 0 24.9
-    tapcol MPW$k 1 24.9
-    rect metal2 [expr {$X + 1.05}] 24.72 [expr {$X + 1.95}] 25.08
+    tapcol MPW$k 0 [up 24.9]
+    tapcol MPW$k 1 [up 24.9]
+    rect metal2 [expr {$X + 1.05}] [up 24.72] [expr {$X + 1.95}] [up 25.08]
     lassign [gate MPW$k bottom] x y
-    m2 $x $y $x 34.54
-    via1 $x 34.54
+    m2 $x $y $x [up 34.54]
+    via1 $x [up 34.54]
 
-    tapcol MPR$k 0 23.7
-    tapcol MPR$k 1 23.7
-    rect metal2 [expr {$X + 3.21}] 23.52 [expr {$X + 3.91}] 23.88
+    tapcol MPR$k 0 [up 23.7]
+    tapcol MPR$k 1 [up 23.7]
+    rect metal2 [expr {$X + 3.21}] [up 23.52] [expr {$X + 3.91}] [up 23.88]
     gate MPR$k bottom
-    rect metal2 [expr {$X + 3.40}] 23.17 [expr {$X + 3.72}] 23.7
-    m2 [expr {$X + 3.78}] 23.7 [expr {$X + 3.78}] 34.54
-    via1 [expr {$X + 3.78}] 34.54
+    rect metal2 [expr {$X + 3.40}] [up 23.17] [expr {$X + 3.72}] [up 23.7]
+    m2 [expr {$X + 3.78}] [up 23.7] [expr {$X + 3.78}] [up 34.54]
+    via1 [expr {$X + 3.78}] [up 34.54]
 
     set bottom [edge MNS$k bottom]
     tapcol MNS$k 0 [expr {$bottom + 0.3}]
@@ -295,18 +303,18 @@ proc stage_dummy {k X} {
 # START CELL AND EN INVERTER
 proc start_block {X} {
     global track
-    device MPA1 pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] 23.7 bottom
-    device MPA2 pfet_01v8_lvt 3 0.35 1 [expr {$X + 3.0}] 23.7 bottom
-    device MPEN pfet_01v8 0.84 0.15 1 [expr {$X + 4.5}] 23.7 bottom
+    device MPA1 pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] [up 23.7] bottom
+    device MPA2 pfet_01v8_lvt 3 0.35 1 [expr {$X + 3.0}] [up 23.7] bottom
+    device MPEN pfet_01v8 0.84 0.15 1 [expr {$X + 4.5}] [up 23.7] bottom
     device MNA1 nfet_01v8_lvt 1.5 0.15 1 [expr {$X + 1.5}] 12.2 top
     device MNA2 nfet_01v8_lvt 2 0.15 1 [expr {$X + 3.0}] 12.2 top
     device MNL3 nfet_01v8 1.5 0.15 1 [expr {$X + 4.2}] 12.2 top
     device MNEN nfet_01v8 0.42 0.15 1 [expr {$X + 5.8}] 12.2 top
 
     # Rails
-    strap MPA1 1 34.4
-    strap MPA2 1 34.4
-    strap MPEN 1 34.4
+    strap MPA1 1 [up 34.4]
+    strap MPA2 1 [up 34.4]
+    strap MPEN 1 [up 34.4]
     strap MNA2 1 0.4
     strap MNL3 0 0.4
     strap MNL3 1 0.4
@@ -332,10 +340,10 @@ proc start_block {X} {
     via2 $x $track(EN)
 
     # X
-    tapcol MPA1 0 24.5
-    tapcol MPA2 0 24.5
+    tapcol MPA1 0 [up 24.5]
+    tapcol MPA2 0 [up 24.5]
     tapcol MNA1 0 12.5
-    m2 [column MPA2 0] 24.5 [expr {$X + 0.6}] 24.5 [expr {$X + 0.6}] 12.5 [column MNA1 0] 12.5
+    m2 [column MPA2 0] [up 24.5] [expr {$X + 0.6}] [up 24.5] [expr {$X + 0.6}] 12.5 [column MNA1 0] 12.5
     via2 [expr {$X + 0.6}] $track(X)
 
     # XS
@@ -344,9 +352,9 @@ proc start_block {X} {
     m2 [column MNA1 1] 11.7 [column MNA2 0] 11.7
 
     # ENB
-    tapcol MPEN 0 23.7
+    tapcol MPEN 0 [up 23.7]
     tapcol MNEN 0 12.2
-    m2 [column MPEN 0] 23.7 [expr {$X + 5.1}] 23.7 [expr {$X + 5.1}] 12.2 [column MNEN 0] 12.2
+    m2 [column MPEN 0] [up 23.7] [expr {$X + 5.1}] [up 23.7] [expr {$X + 5.1}] 12.2 [column MNEN 0] 12.2
     via2 [expr {$X + 5.1}] $track(ENB)
 }
 
@@ -558,27 +566,32 @@ proc sampler {k X} {
         {MBN1 nfet_01v8 0.42 0.15 5.2 SB VSS ON}
     }
 
-    set a [sampler_row $k $X p down -9.9 -9.26 {
+    set rows_a {
         {MRXP pfet_01v8 0.42 0.15 0.4 XP VDD CLK}
         {MRP pfet_01v8 0.42 0.15 2.0 OP VDD CLK}
         {MLPP pfet_01v8 1 0.15 3.6 OP VDD ON}
         {MLPN pfet_01v8 1 0.15 5.2 ON VDD OP}
-    }]
-    set rail1 [rail_under $a $rows_b]
-    sampler_row $k $X p up [expr {$rail1 + 0.64}] $rail1 $rows_b
-    set c [sampler_row $k $X p down [expr {$rail1 - 0.64}] $rail1 {
+    }
+    set rows_c {
         {MBP1 pfet_01v8 0.42 0.15 1.2 FB VDD ON}
         {MBP2 pfet_01v8 0.42 0.15 4.0 FB VDD F}
-    }]
-    set rail2 [rail_under $c $rows_d]
-    sampler_row $k $X n up [expr {$rail2 + 0.64}] $rail2 $rows_d
-    set e [sampler_row $k $X n down [expr {$rail2 - 0.64}] $rail2 {
+    }
+
+    # Input pair first, so that the node reaches its gate directly
+    set rail0 -10.4
+    set d [sampler_row $k $X n down [expr {$rail0 - 0.64}] $rail0 $rows_d]
+    set e [sampler_row $k $X n down [expr {$d - 0.8}] $rail0 {
         {MLNP nfet_01v8 2 0.15 1.2 OP XP ON}
         {MLNN nfet_01v8 2 0.15 4.0 ON XN OP}
     }]
-    set rail3 [rail_under $e $rows_f]
-    sampler_row $k $X n up [expr {$rail3 + 0.64}] $rail3 $rows_f
-    set sampler_rails [list $rail1 $rail2 $rail3 $c]
+    set rail1 [rail_under $e $rows_a]
+    sampler_row $k $X p up [expr {$rail1 + 0.64}] $rail1 $rows_a
+    set b [sampler_row $k $X p down [expr {$rail1 - 0.64}] $rail1 $rows_b]
+    set rail2 [rail_under $b $rows_c]
+    sampler_row $k $X p up [expr {$rail2 + 0.64}] $rail2 $rows_c
+    set rail3 [expr {$rail2 - 1.6}]
+    set f [sampler_row $k $X n down [expr {$rail3 - 0.64}] $rail3 $rows_f]
+    set sampler_rails [list $rail0 $rail1 $rail2 $rail3 $f]
 
     # Node from the stub
     via2 [expr {$X + 5.3}] $stub_end
@@ -588,7 +601,7 @@ proc sampler {k X} {
     # Net lines in metal4
     foreach {net x} $sampler_verticals {
         set ys $sampler_reach($k,$net)
-        if {$net eq "CLK"} { lappend ys [expr {$rail3 - 1.2}] }
+        if {$net eq "CLK"} { lappend ys [expr {$f - 1.2}] }
         m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
     }
 }
@@ -616,10 +629,10 @@ foreach k {0 1 2 3} {
     sampler $k $X
 }
 drivers $xleft $x0
-lassign $sampler_rails rail1 rail2 rail3 lowest
+lassign $sampler_rails rail0 rail1 rail2 rail3 lowest
 
 # STOP tree: the same path from its root to every sampler
-set branch [expr {$rail3 - 1.2}]
+set branch [expr {$lowest - 1.2}]
 set trunk [expr {$branch - 1.0}]
 set left [expr {($x0 + $x1) / 2.0 + 4.6}]
 set right [expr {($x2 + $x3) / 2.0 + 4.6}]
@@ -630,7 +643,7 @@ m4 $left $branch $left $trunk $right $trunk $right $branch
 
 # RAILS, WELLS AND TRACKS
 set outer [expr {$width + 1.2}]
-foreach {kind y} [list n 34.54 p 0.24 n -9.26 n $rail1 p $rail2 p $rail3] {
+foreach {kind y} [list n [up 34.54] p 0.24 n -9.26 p $rail0 n $rail1 n $rail2 p $rail3] {
     rail $kind -1.2 $outer $y
     set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
     lappend rails($supply) $y
@@ -643,10 +656,14 @@ foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [
         foreach y $rails($supply) { via1 $x $y }
     }
 }
-rect nwell -1.5 21.0 [expr {$width + 1.5}] 35.2
-rect nwell -1.5 [expr {$rail1 - 0.64 - 0.42 - 0.5}] [expr {$width + 1.5}] -4.2
+rect nwell -1.5 [up 21.0] [expr {$width + 1.5}] [up 35.2]
+rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
+rect nwell -1.5 [expr {$rail2 - 0.6}] [expr {$width + 1.5}] [expr {$rail1 + 2.6}]
+# Every track ends past the last stage, so all four nodes get the same length.
+set track_end [expr {$x3 + 5.6}]
 foreach name [array names track] {
-    m3 0 $track($name) $width $track($name)
+    set wide [expr {[string match N? $name] ? 0.3 : 0.4}]
+    wire metal3 $wide 0 $track($name) $track_end $track($name)
 }
 
 # PORTS
@@ -656,7 +673,7 @@ proc port {name layer x y} {
     label $name c $layer
 }
 
-port VDD metal1 0.2 34.54
+port VDD metal1 0.2 [up 34.54]
 port VSS metal1 0.2 0.24
 port EN metal3 0.3 $track(EN)
 port VBN metal3 0.3 $track(VBN)

@@ -1,5 +1,3 @@
-# Run from build/layout: magic -dnull -noconsole -rcfile sky130A.magicrc fine_core.tcl
-
 set pitch 6.8
 set tiles 7
 set width [expr {$pitch * $tiles}]
@@ -8,6 +6,7 @@ set width [expr {$pitch * $tiles}]
 # Node tracks sit at twice the pitch of the others to cut their coupling.
 array set track {VBN 14.8 ENB 15.6 X 16.4 N3 17.6 N2 19.2 N1 20.8 N0 22.4 EN 23.6 VBP 24.4}
 set stub_top 22.585
+set stub_end -9.7
 
 # The PMOS half of the ring is drawn at these heights plus lift.
 set lift 3.2
@@ -15,7 +14,6 @@ proc up {y} {
     global lift
     return [expr {$y + $lift}]
 }
-set stub_end -9.7
 
 # PRIMITIVES
 
@@ -35,9 +33,8 @@ proc square {layer x y half} {
 
 proc wire {layer width args} {
     set half [expr {$width / 2.0}]
-    set points $args
-    for {set i 0} {$i + 3 < [llength $points]} {incr i 2} {
-        lassign [lrange $points $i [expr {$i + 3}]] x1 y1 x2 y2
+    for {set i 0} {$i + 3 < [llength $args]} {incr i 2} {
+        lassign [lrange $args $i [expr {$i + 3}]] x1 y1 x2 y2
         rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }

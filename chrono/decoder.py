@@ -70,7 +70,7 @@ def parse_bits(bits):
 
 def coarse_period(count, w, phase):
     """Period k from the LFSR count c, the CLK4 parity W and the fine phase."""
-    if 2 <= phase <= 5:
+    if 3 <= phase <= 6:
         return count - 2
     edges4 = count if count % 2 == w else count - 1
     return edges4 - 1 - (1 if phase >= 4 else 0)

@@ -1,7 +1,8 @@
 import numpy as np
 
 from . import decoder
-from .waves import WaveError, crossings, periods, sample_bits, settled_period, worst_period_error
+from .waves import (WaveError, crossings, drift_integral, periods, sample_bits, settled_period,
+                    worst_period_error)
 
 FRAME_BITS = decoder.FRAME_BITS
 SCLK_PERIOD = 10e-9
@@ -17,12 +18,15 @@ def ring_figures(time, n0, en, vdd, vbn=None, vbp=None, vref=None):
     period_list = periods(rises)
     settled = settled_period(period_list)
     error, worst = worst_period_error(period_list, settled)
+    drift, drift_worst = drift_integral(period_list, settled)
     result = {
         "period_ns": settled * 1e9,
         "lsb_ps": settled / 8 * 1e12,
         "range_us": 511 * settled * 1e6,
         "period_error_pct": error,
         "worst_period": worst,
+        "drift_lsb": drift,
+        "drift_period": drift_worst,
         "first_edge_ns": (rises[0] - t_en[0]) * 1e9,
     }
     if vref is not None:

@@ -63,6 +63,15 @@ def worst_period_error(period_list, settled, first=2, last=511):
     return float(error[worst]), worst + first
 
 
+def drift_integral(period_list, settled, first=2, last=511):
+    """Worst accumulated time error from period first on against the settled period, in LSB (T/8)."""
+    if len(period_list) < last:
+        raise WaveError(f"{len(period_list)} periods, need {last}")
+    error = np.cumsum(np.asarray(period_list[first - 1:last]) - settled) / (settled / 8)
+    worst = int(np.argmax(np.abs(error)))
+    return float(abs(error[worst])), worst + first
+
+
 def sample_bits(time, value, instants, vdd):
     """Logic levels of value at the given instants; a level near mid-rail is an error."""
     levels = np.interp(instants, time, value)

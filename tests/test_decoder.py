@@ -32,8 +32,14 @@ def test_every_phase(period_index, phase):
     assert result.hit and not result.before_range
 
 
-@pytest.mark.parametrize("aperture0", [-0.9 * BIN, 0.0, 0.9 * BIN])
-@pytest.mark.parametrize("aperture4", [-0.9 * BIN, 0.0, 0.9 * BIN])
+# APERTURE WINDOW
+# The count serves phases 3 to 6 and W the rest, so S0 and S4 may sample
+# anywhere from 1 bin before to 3 bins after their clock edges.
+INSIDE = [-0.9 * BIN, 0.0, 1.0 * BIN, 2.9 * BIN]
+
+
+@pytest.mark.parametrize("aperture0", INSIDE)
+@pytest.mark.parametrize("aperture4", INSIDE)
 @pytest.mark.parametrize("side", [-0.3, 0.3])
 @pytest.mark.parametrize("boundary", [4, 5, 100])
 def test_coarse_boundary_with_apertures(boundary, side, aperture0, aperture4):
@@ -43,7 +49,24 @@ def test_coarse_boundary_with_apertures(boundary, side, aperture0, aperture4):
     assert result.code == expected
 
 
-@pytest.mark.parametrize("aperture4", [-0.9 * BIN, 0.9 * BIN])
+@pytest.mark.parametrize("aperture", INSIDE)
+@pytest.mark.parametrize("phase", range(8))
+@pytest.mark.parametrize("fraction", [0.05, 0.95])
+def test_every_phase_with_apertures(phase, fraction, aperture):
+    t_stop = stop_at(30, phase, fraction)
+    assert decode(frame_bits(t_stop, PERIOD, EN_FALL, aperture, aperture)).code == 8 * 30 + phase
+
+
+@pytest.mark.parametrize("aperture0, aperture4, phase, fraction", [
+    (3.2 * BIN, 0.0, 3, 0.05), (-1.2 * BIN, 0.0, 6, 0.95),
+    (0.0, 3.2 * BIN, 7, 0.05), (0.0, -1.2 * BIN, 2, 0.95)])
+def test_aperture_outside_window_fails(aperture0, aperture4, phase, fraction):
+    t_stop = stop_at(30, phase, fraction)
+    result = decode(frame_bits(t_stop, PERIOD, EN_FALL, aperture0, aperture4))
+    assert result.code != 8 * 30 + phase
+
+
+@pytest.mark.parametrize("aperture4", [-0.9 * BIN, 2.9 * BIN])
 @pytest.mark.parametrize("side", [-0.3, 0.3])
 def test_half_period_boundary(side, aperture4):
     t_stop = 20.5 * PERIOD + side * BIN

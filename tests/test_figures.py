@@ -41,6 +41,23 @@ def test_ring_figures_worst_period_in_both_orders(small_at, large_at):
     assert result["worst_period"] == large_at
 
 
+@pytest.mark.parametrize("first, second, worst", [(1.02, 0.97, 0.16), (0.97, 1.02, 0.24)])
+def test_drift_integral_in_both_orders(first, second, worst):
+    # period 10 and period 100 stretched, both before the settled average
+    time, n0, en = ring_wave(stretch={1: 1.5, 10: first, 100: second})
+    result = ring_figures(time, n0, en, VDD)
+    assert result["drift_lsb"] == pytest.approx(worst, abs=0.005)
+    assert 10 <= result["drift_period"] < 100
+
+
+def test_drift_integral_of_a_slow_start():
+    # periods 2 to 50 each 0.1% long add 49 x 0.008 LSB
+    time, n0, en = ring_wave(stretch={k: 1.001 for k in range(2, 51)})
+    result = ring_figures(time, n0, en, VDD)
+    assert result["drift_lsb"] == pytest.approx(0.392, abs=0.005)
+    assert result["period_error_pct"] == pytest.approx(0.1, abs=0.005)
+
+
 def test_ring_figures_need_one_en_rise_and_512_periods():
     time, n0, en = ring_wave()
     with pytest.raises(WaveError):

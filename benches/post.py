@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chrono import decoder                                    # noqa: E402
-from chrono.figures import (analysis_seconds, first_rise_after, read_frame,  # noqa: E402
+from chrono.figures import (analysis_seconds, first_rise_after, read_frame, rest_errors,  # noqa: E402
                             ring_figures)
 from chrono.waves import (WaveError, conversion_errors, crossings, load_wrdata,  # noqa: E402
                           periods)
@@ -26,7 +26,7 @@ def columns(name, count):
 
 
 def read_out(time, en, sdo):
-    t_load = crossings(time, en, VDD / 2, "fall")[0] + LOAD_AFTER_EN
+    t_load = crossings(time, en, VDD / 2, "fall")[-1] + LOAD_AFTER_EN
     return decoder.decode(read_frame(time, sdo, t_load, VDD))
 
 
@@ -54,12 +54,13 @@ def conversion():
     return {"period_ns": period * 1e9, "error_lsb": float(np.max(np.abs(errors)))}
 
 
-def frame():
-    time, n0, en, stop, photon, sdo = columns("frame_waves.txt", 5)
-    t_en = crossings(time, en, VDD / 2, "rise")[0]
+def gate_error(time, n0, en, stop, sdo, t_en):
+    """Decoded frame of the gate that EN opened at t_en, against its measured stop time."""
     t_stop = first_rise_after(time, stop, VDD / 2, t_en)
     rises = crossings(time, n0, VDD / 2, "rise")
     rises = rises[(rises > t_en) & (rises < t_stop)]
+    if len(rises) < 3:
+        raise WaveError(f"{len(rises)} N0 rises before the stop, need 3")
     period = float(np.mean(periods(rises[1:])))
     result = read_out(time, en, sdo)
     if result.code is None:
@@ -69,12 +70,34 @@ def frame():
             "stop_code": measured, "error_lsb": abs(result.code + 0.5 - measured)}
 
 
+def frame():
+    time, n0, en, stop, photon, sdo = columns("frame_waves.txt", 5)
+    t_en = crossings(time, en, VDD / 2, "rise")[0]
+    return gate_error(time, n0, en, stop, sdo, t_en)
+
+
+def pdcycle():
+    time, en, pd, clk0, clk4, *nodes, stop, sdo = columns("pdcycle_waves.txt", 10)
+    t_release = crossings(time, pd, VDD / 2, "fall")
+    t_en = crossings(time, en, VDD / 2, "rise")
+    if len(t_release) != 1 or len(t_en) != 2:
+        raise WaveError(f"expected one PD release and two EN rises, found {len(t_release)} and {len(t_en)}")
+    edges = sum(np.count_nonzero((rises > t_release[0]) & (rises < t_en[1]))
+                for rises in (crossings(time, clk, VDD / 2, "rise") for clk in (clk0, clk4)))
+    figures = gate_error(time, nodes[0], en, stop, sdo, t_en[1])
+    figures["clock_edges_before_en"] = edges
+    figures["rest_errors"] = rest_errors(time, nodes, t_en[1] - 1e-9, VDD)
+    figures["node_overshoot_mv"] = (max(float(np.max(node)) for node in nodes) - VDD) * 1e3
+    return figures
+
+
 def main(bench):
     figures = {
         "ring": lambda: ring("ring_waves.txt"),
         "startup": lambda: ring("startup_waves.txt"),
         "conversion": conversion,
         "frame": frame,
+        "pdcycle": pdcycle,
         "current": dict,
     }[bench]()
     figures["cpu_s"] = analysis_seconds(RUN / "run.log")

@@ -51,6 +51,19 @@ def line_deviation(time, line, rises, early=(2, 7), late=(256, 511)):
     return float(np.max(np.abs(np.asarray(means) - settled)))
 
 
+REST_LEVELS = (0, 1, 0, 1)     # N0..N3 with EN low
+
+
+def rest_errors(time, nodes, instant, vdd, margin=0.1):
+    """How many of N0..N3 are not within margin x VDD of their rest rail at the instant."""
+    if len(nodes) != len(REST_LEVELS):
+        raise WaveError(f"{len(nodes)} nodes, expected {len(REST_LEVELS)}")
+    if not time[0] <= instant <= time[-1]:
+        raise WaveError(f"{instant} lies outside the run")
+    levels = [float(np.interp(instant, time, node)) for node in nodes]
+    return sum(abs(level - rest * vdd) > margin * vdd for level, rest in zip(levels, REST_LEVELS))
+
+
 def read_frame(time, sdo, t_load, vdd):
     """The 18 bits shifted out after the SLOAD edge at t_load, sampled mid-cycle."""
     instants = t_load + SCLK_PERIOD / 2 + SCLK_PERIOD * np.arange(FRAME_BITS)

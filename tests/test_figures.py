@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from chrono.figures import analysis_seconds, line_deviation, read_frame, ring_figures
+from chrono.figures import analysis_seconds, line_deviation, read_frame, rest_errors, ring_figures
 from chrono.waves import WaveError
 
 VDD = 1.8
@@ -98,3 +98,17 @@ def test_analysis_seconds(tmp_path):
     log.write_text("no time here\n")
     with pytest.raises(WaveError):
         analysis_seconds(log)
+
+
+def test_rest_errors():
+    time = np.linspace(0, 10e-9, 11)
+    rest = [np.full_like(time, level * VDD) for level in (0, 1, 0, 1)]
+    assert rest_errors(time, rest, 5e-9, VDD) == 0
+    swapped = [rest[1], rest[0], rest[2], rest[3]]
+    assert rest_errors(time, swapped, 5e-9, VDD) == 2
+    drifted = [rest[0] + 0.3 * VDD, rest[1], rest[2], rest[3] - 0.05 * VDD]
+    assert rest_errors(time, drifted, 5e-9, VDD) == 1
+    with pytest.raises(WaveError):
+        rest_errors(time, rest[:3], 5e-9, VDD)
+    with pytest.raises(WaveError):
+        rest_errors(time, rest, 20e-9, VDD)

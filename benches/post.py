@@ -99,6 +99,7 @@ def main(bench):
         "frame": frame,
         "pdcycle": pdcycle,
         "current": dict,
+        "cpu": dict,
     }[bench]()
     figures["cpu_s"] = analysis_seconds(RUN / "run.log")
     for name, value in figures.items():

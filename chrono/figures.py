@@ -1,7 +1,8 @@
 import numpy as np
 
 from . import decoder
-from .waves import WaveError, crossings, periods, sample_bits, settled_period, worst_period_error
+from .waves import (WaveError, crossings, drift_integral, periods, sample_bits, settled_period,
+                    worst_period_error)
 
 FRAME_BITS = decoder.FRAME_BITS
 SCLK_PERIOD = 10e-9
@@ -17,12 +18,15 @@ def ring_figures(time, n0, en, vdd, vbn=None, vbp=None, vref=None):
     period_list = periods(rises)
     settled = settled_period(period_list)
     error, worst = worst_period_error(period_list, settled)
+    drift, drift_worst = drift_integral(period_list, settled)
     result = {
         "period_ns": settled * 1e9,
         "lsb_ps": settled / 8 * 1e12,
         "range_us": 511 * settled * 1e6,
         "period_error_pct": error,
         "worst_period": worst,
+        "drift_lsb": drift,
+        "drift_period": drift_worst,
         "first_edge_ns": (rises[0] - t_en[0]) * 1e9,
     }
     if vref is not None:
@@ -45,6 +49,19 @@ def line_deviation(time, line, rises, early=(2, 7), late=(256, 511)):
     settled = period_mean(time, line, rises[late[0] - 1], rises[late[1]])
     means = [period_mean(time, line, rises[k - 1], rises[k]) for k in range(early[0], early[1] + 1)]
     return float(np.max(np.abs(np.asarray(means) - settled)))
+
+
+REST_LEVELS = (0, 1, 0, 1)     # N0..N3 with EN low
+
+
+def rest_errors(time, nodes, instant, vdd, margin=0.1):
+    """How many of N0..N3 are not within margin x VDD of their rest rail at the instant."""
+    if len(nodes) != len(REST_LEVELS):
+        raise WaveError(f"{len(nodes)} nodes, expected {len(REST_LEVELS)}")
+    if not time[0] <= instant <= time[-1]:
+        raise WaveError(f"{instant} lies outside the run")
+    levels = [float(np.interp(instant, time, node)) for node in nodes]
+    return sum(abs(level - rest * vdd) > margin * vdd for level, rest in zip(levels, REST_LEVELS))
 
 
 def read_frame(time, sdo, t_load, vdd):

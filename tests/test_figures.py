@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from chrono.figures import analysis_seconds, line_deviation, read_frame, ring_figures
+from chrono.figures import analysis_seconds, line_deviation, read_frame, rest_errors, ring_figures
 from chrono.waves import WaveError
 
 VDD = 1.8
@@ -39,6 +39,23 @@ def test_ring_figures_worst_period_in_both_orders(small_at, large_at):
     result = ring_figures(time, n0, en, VDD)
     assert result["period_error_pct"] == pytest.approx(1.5, abs=0.05)
     assert result["worst_period"] == large_at
+
+
+@pytest.mark.parametrize("first, second, worst", [(1.02, 0.97, 0.16), (0.97, 1.02, 0.24)])
+def test_drift_integral_in_both_orders(first, second, worst):
+    # period 10 and period 100 stretched, both before the settled average
+    time, n0, en = ring_wave(stretch={1: 1.5, 10: first, 100: second})
+    result = ring_figures(time, n0, en, VDD)
+    assert result["drift_lsb"] == pytest.approx(worst, abs=0.005)
+    assert 10 <= result["drift_period"] < 100
+
+
+def test_drift_integral_of_a_slow_start():
+    # periods 2 to 50 each 0.1% long add 49 x 0.008 LSB
+    time, n0, en = ring_wave(stretch={k: 1.001 for k in range(2, 51)})
+    result = ring_figures(time, n0, en, VDD)
+    assert result["drift_lsb"] == pytest.approx(0.392, abs=0.005)
+    assert result["period_error_pct"] == pytest.approx(0.1, abs=0.005)
 
 
 def test_ring_figures_need_one_en_rise_and_512_periods():
@@ -81,3 +98,17 @@ def test_analysis_seconds(tmp_path):
     log.write_text("no time here\n")
     with pytest.raises(WaveError):
         analysis_seconds(log)
+
+
+def test_rest_errors():
+    time = np.linspace(0, 10e-9, 11)
+    rest = [np.full_like(time, level * VDD) for level in (0, 1, 0, 1)]
+    assert rest_errors(time, rest, 5e-9, VDD) == 0
+    swapped = [rest[1], rest[0], rest[2], rest[3]]
+    assert rest_errors(time, swapped, 5e-9, VDD) == 2
+    drifted = [rest[0] + 0.3 * VDD, rest[1], rest[2], rest[3] - 0.05 * VDD]
+    assert rest_errors(time, drifted, 5e-9, VDD) == 1
+    with pytest.raises(WaveError):
+        rest_errors(time, rest[:3], 5e-9, VDD)
+    with pytest.raises(WaveError):
+        rest_errors(time, rest, 20e-9, VDD)

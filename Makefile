@@ -60,9 +60,13 @@ KLAYOUT_PYTHON := $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 all: layout
 layout: build/layout/fine_core.gds
 
+# Magic exits with 0 after a Tcl error, so the log is checked and no older
+# GDS is left behind.
 build/layout/fine_core.gds: layout/fine_core.tcl
 	@mkdir -p $(@D)
+	rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/fine_core.tcl > magic.log 2>&1 < /dev/null || (tail -20 magic.log; exit 1)
+	@! grep -A3 '^Error' $(@D)/magic.log
 	@test -s $@
 
 layout-png: build/layout/fine_core.gds layout/png.py

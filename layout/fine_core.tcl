@@ -2,18 +2,18 @@ set pitch 6.8
 set tiles 7
 set width [expr {$pitch * $tiles}]
 
-# TRACK HEIGHTS IN THE RING BAND
-# Node tracks sit at twice the pitch of the others to cut their coupling.
-array set track {VBN 14.8 ENB 15.6 X 16.4 N3 17.6 N2 19.2 N1 20.8 N0 22.4 EN 23.6 VBP 24.4}
-set stub_top 22.585
-set stub_end -9.7
-
-# The PMOS half of the ring is drawn at these heights plus lift.
-set lift 3.2
-proc up {y} {
-    global lift
-    return [expr {$y + $lift}]
+# RING HEIGHTS
+# The switch pairs face each other across the node band, with the starving
+# devices at the rails, so only the band and the stubs carry node wiring.
+array set row {
+    vss 0.24 vbn 0.24 mns 1.1 n 4.8 qline 5.1 enb 5.54 stub 7.4 p 11.8
+    pdrain 12.1 en 14.06 pline 14.5 vbp 15.48 mps 15.8 vdd 22.6
 }
+# Node tracks at 1.2 um pitch: A carries the forward links, B and C the
+# links that run back along the row.
+array set track {C 8.8 B 10.0 A 11.2}
+set stubx 4.42
+set stub_end -9.7
 
 # PRIMITIVES
 
@@ -43,6 +43,8 @@ proc wire {layer width args} {
 proc m2 {args} { wire metal2 0.2 {*}$args }
 proc m3 {args} { wire metal3 0.4 {*}$args }
 proc m4 {args} { wire metal4 0.4 {*}$args }
+proc m3node {args} { wire metal3 0.3 {*}$args }
+proc m4node {args} { wire metal4 0.3 {*}$args }
 
 # Column vias stretch along the column so that the widened metal1 keeps its
 # spacing to the next finger at 0.44 um pitch.
@@ -147,7 +149,10 @@ proc gate {name side {dx 0} {reach 0}} {
         set half [expr {max(0.145, $l / 2.0 - 0.02)}]
         set first [expr {[column $name 0] + ($l + 0.29) / 2.0 - $half}]
         set last [expr {[column $name $nf] - ($l + 0.29) / 2.0 + $half}]
-        if {$reach != 0} { set last [expr {max($last, $x + $dx + 0.18)}] }
+        if {$reach != 0} {
+            set first [expr {min($first, $x + $dx - 0.18)}]
+            set last [expr {max($last, $x + $dx + 0.18)}]
+        }
         set sign [expr {$side eq "top" ? 1 : -1}]
         set base [expr {$side eq "top" ? [dict get $d top] : [dict get $d bottom]}]
         rect metal1 $first [expr {$base + $sign * 0.205}] $last [expr {$base + $sign * 0.39}]
@@ -164,200 +169,196 @@ proc strap {name i y} {
 }
 
 # RING STAGE
-# Stage devices sit in one column pair of the tile; every stage and dummy has
-# the same placement, so each node sees the same wires.
+# Every stage and dummy has the same placement. The input arrives on the gate
+# line at X + 4.2, the output leaves on the drain line at X + 4.9, and the
+# stub to the buffer and sampler drops from the NMOS drain at X + 4.42.
 
-proc stage_devices {k X wp wn} {
-    device MPS$k pfet_01v8 $wp 0.5 4 [expr {$X + 2.2}] [expr {[up 26.2] + $wp / 2.0}] bottom
-    device MPW$k pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] [up 23.7] bottom
-    device MPR$k pfet_01v8 0.42 0.15 1 [expr {$X + 3.56}] [up 23.7] bottom
-    device MNW$k nfet_01v8_lvt 3 0.15 1 [expr {$X + 1.6}] 12.2 top
-    device MNR$k nfet_01v8 0.42 0.15 1 [expr {$X + 3.5}] 12.2 top
-    device MNS$k nfet_01v8 $wn 0.5 1 [expr {$X + 1.775}] [expr {10.2 - $wn / 2.0}] bottom
-    foreach i {0 2 4} { strap MPS$k $i [up 34.4] }
-
-    # Q joins the switch and the starving device in metal1
-    set x [column MNW$k 0]
-    rect metal1 [expr {$x - 0.115}] 10.2 [expr {$x + 0.115}] 10.7
+# Offset of column i from the device centre
+proc offset {name i} {
+    global dev
+    return [expr {[column $name $i] - [dict get $dev($name) x]}]
 }
 
-proc stage {k X wp wn input output} {
-    global track stub_top
-    stage_devices $k $X $wp $wn
+proc centre {name} {
+    global dev
+    return [dict get $dev($name) y]
+}
 
-    # P: starving PMOS to switch and bypass
-    tapcol MPS$k 1 [up 26.5]
-    tapcol MPS$k 3 [up 26.5]
-    tapcol MPW$k 0 [up 24.9]
-    tapcol MPR$k 0 [up 23.7]
-    m2 [expr {$X + 1.18}] [up 24.9] [expr {$X + 1.18}] [up 26.5]
-    m2 [expr {$X + 3.34}] [up 26.5] [expr {$X + 3.34}] [up 23.7]
-    rect metal2 [expr {$X + 1.05}] [up 26.32] [expr {$X + 3.44}] [up 26.68]
+proc stage_devices {k X wp nfp wn} {
+    global row
+    device MPS$k pfet_01v8 $wp 0.5 $nfp [expr {$X + 0.63 + $nfp * 0.395}] [expr {$row(mps) + $wp / 2.0}] bottom
+    device MPW$k pfet_01v8_lvt 3 0.35 1 [expr {$X + 4.2}] [expr {$row(p) + 1.5}] bottom
+    device MPR$k pfet_01v8 0.42 0.15 1 [expr {$X + 5.7}] [expr {$row(p) + 2.79}] bottom
+    device MNW$k nfet_01v8_lvt 3 0.15 1 [expr {$X + 4.2}] [expr {$row(n) + 1.5}] top
+    device MNR$k nfet_01v8 0.42 0.15 1 [expr {$X + 5.7}] [expr {$row(n) + 0.21}] top
+    device MNS$k nfet_01v8 $wn 0.5 3 [expr {$X + 2.0}] [expr {$row(mns) + $wn / 2.0}] bottom
+    for {set i 0} {$i <= $nfp} {incr i 2} { strap MPS$k $i [expr {$row(vdd) - 0.1}] }
+    strap MPR$k 1 [expr {$row(vdd) - 0.1}]
+    strap MNR$k 1 0.4
 
-    # VDD of the bypass through the last starving finger
-    tapcol MPR$k 1 [up 23.7]
-    tapcol MPS$k 4 [up 27.2]
-    m2 [expr {$X + 3.78}] [up 23.7] [expr {$X + 3.78}] [up 27.2]
+    # P: starving drains, switch source and bypass
+    set drains {}
+    for {set i 1} {$i <= $nfp} {incr i 2} {
+        set x [tapcol MPS$k $i [expr {$row(mps) + 0.3}]]
+        m2 $x [expr {$row(mps) + 0.3}] $x $row(pline)
+        lappend drains $x
+    }
+    tapcol MPW$k 0 $row(pline)
+    tapcol MPR$k 0 [centre MPR$k]
+    m2 [lindex $drains 0] $row(pline) [column MPR$k 0] $row(pline)
 
-    # Q: switch to bypass
-    tapcol MNW$k 0 11.0
-    tapcol MNR$k 0 12.2
-    m2 [expr {$X + 1.38}] 11.0 [expr {$X + 3.28}] 11.0 [expr {$X + 3.28}] 12.2
+    # Q: starving drains, switch source and bypass
+    set top [edge MNS$k top]
+    foreach i {1 3} {
+        set x [tapcol MNS$k $i [expr {$top - 0.3}]]
+        m2 $x [expr {$top - 0.3}] $x $row(qline)
+    }
+    tapcol MNW$k 0 $row(qline)
+    tapcol MNR$k 0 [centre MNR$k]
+    m2 [column MNS$k 1] $row(qline) [column MNR$k 0] $row(qline)
 
-    # VSS of the starving NMOS and the bypass
+    # VSS of the starving NMOS
     set bottom [edge MNS$k bottom]
-    tapcol MNS$k 1 [expr {$bottom + 0.3}]
-    m2 [expr {$X + 2.17}] [expr {$bottom + 0.3}] [expr {$X + 2.17}] 0.24
-    via1 [expr {$X + 2.17}] 0.24
-    tapcol MNR$k 1 12.2
-    m2 [expr {$X + 3.72}] 12.2 [expr {$X + 3.72}] 0.24
-    via1 [expr {$X + 3.72}] 0.24
+    foreach i {0 2} {
+        set x [tapcol MNS$k $i [expr {$bottom + 0.3}]]
+        m2 $x [expr {$bottom + 0.3}] $x $row(vss)
+        via1 $x $row(vss)
+    }
+}
 
-    # VBN
-    lassign [gate MNS$k bottom -0.1] x y
-    m2 $x $y [expr {$X + 0.4}] $y [expr {$X + 0.4}] $track(VBN)
-    via2 [expr {$X + 0.4}] $track(VBN)
+proc stage {k X wp nfp wn input output} {
+    global row track
+    stage_devices $k $X $wp $nfp $wn
 
-    # ENB
-    lassign [gate MNR$k top] x y
-    m2 $x $y $x $track(ENB)
-    via2 $x $track(ENB)
+    # Bias and enable
+    lassign [gate MPS$k bottom [offset MPS$k 2]] x y
+    via2 $x $y
+    lassign [gate MNS$k bottom [offset MNS$k 1]] x y
+    m2 $x $y $x $row(vss)
+    via2 $x $row(vss)
+    via2 {*}[gate MPR$k bottom]
+    via2 {*}[gate MNR$k top]
 
-    # VBP
-    lassign [gate MPS$k bottom [expr {4.6 - 2.2}] 1] x y
-    m2 $x $y $x $track(VBP)
-    via2 $x $track(VBP)
+    # Input on the gate line
+    lassign [gate MPW$k bottom] x yp
+    lassign [gate MNW$k top] x yn
+    m2 $x $yp $x $yn
+    via2 $x $track($input)
 
-    # EN
-    lassign [gate MPR$k bottom] x y
-    m2 $x $y $x $track(EN)
-    via2 $x $track(EN)
-
-    # Input across the band
-    lassign [gate MPW$k bottom] xp yp
-    lassign [gate MNW$k top] xn yn
-    m2 $xp $yp [expr {$X + 0.9}] $yp [expr {$X + 0.9}] $yn $xn $yn
-    via2 [expr {$X + 0.9}] $track($input)
-
-    # Output across the band
-    tapcol MPW$k 1 [up 23.2]
-    tapcol MNW$k 1 12.7
-    m2 [expr {$X + 1.82}] [up 23.2] [expr {$X + 2.4}] [up 23.2] [expr {$X + 2.4}] 12.7 [expr {$X + 1.82}] 12.7
-    via2 [expr {$X + 2.4}] $track($output)
-
-    # Node stub down to the buffer and the sampler
-    via2 [expr {$X + 5.3}] $track($output)
+    # Output on the drain line, and the stub down to the buffer and sampler
+    set xn [tapcol MNW$k 1 $row(stub)]
+    set xp [tapcol MPW$k 1 $row(pdrain)]
+    set x [expr {$X + 4.9}]
+    m2 $xn $row(stub) $x $row(stub) $x $row(pdrain) $xp $row(pdrain)
+    via2 $x $track($output)
+    via2 $xn $row(stub)
+    via3 $xn $row(stub)
 }
 
 # Dummy stage: the same devices with every terminal on its own rail
 proc stage_dummy {k X} {
-    stage_devices $k $X 6.91 7.53
-    foreach i {1 3} { strap MPS$k $i [up 34.4] }
+    global row
+    stage_devices $k $X 4.605 6 2.51
+    set x [expr {$X + 4.9}]
 
-    lassign [gate MPS$k bottom [expr {4.6 - 2.2}] 1] x y
-    m2 $x $y $x [up 34.54]
-    via1 $x [up 34.54]
+    # P tied to VDD through the bypass
+    tapcol MPR$k 1 [centre MPR$k]
+    m2 [column MPR$k 0] $row(pline) [column MPR$k 1] $row(pline)
+    lassign [gate MPS$k bottom [offset MPS$k 2]] xg y
+    m2 $xg $y $xg $row(pline)
+    lassign [gate MPR$k bottom] xg y
+    m2 $xg $y $xg $row(pline)
+    lassign [gate MPW$k bottom] xg y
+    set xd [tapcol MPW$k 1 $row(pdrain)]
+    tapcol MPW$k 1 $row(pline)
+    m2 $xg $y $x $y $x $row(pdrain) $xd $row(pdrain)
 
-    tapcol MPW$k 0 [up 24.9]
-    tapcol MPW$k 1 [up 24.9]
-    rect metal2 [expr {$X + 1.05}] [up 24.72] [expr {$X + 1.95}] [up 25.08]
-    lassign [gate MPW$k bottom] x y
-    m2 $x $y $x [up 34.54]
-    via1 $x [up 34.54]
-
-    tapcol MPR$k 0 [up 23.7]
-    tapcol MPR$k 1 [up 23.7]
-    rect metal2 [expr {$X + 3.21}] [up 23.52] [expr {$X + 3.91}] [up 23.88]
-    gate MPR$k bottom
-    rect metal2 [expr {$X + 3.40}] [up 23.17] [expr {$X + 3.72}] [up 23.7]
-    m2 [expr {$X + 3.78}] [up 23.7] [expr {$X + 3.78}] [up 34.54]
-    via1 [expr {$X + 3.78}] [up 34.54]
-
-    set bottom [edge MNS$k bottom]
-    tapcol MNS$k 0 [expr {$bottom + 0.3}]
-    tapcol MNS$k 1 [expr {$bottom + 0.3}]
-    rect metal2 [expr {$X + 1.25}] [expr {$bottom + 0.12}] [expr {$X + 2.30}] [expr {$bottom + 0.48}]
-    lassign [gate MNS$k bottom -0.1] x y
-    rect metal2 [expr {$x - 0.16}] $y [expr {$x + 0.16}] [expr {$bottom + 0.3}]
-    m2 [expr {$X + 2.17}] [expr {$bottom + 0.3}] [expr {$X + 2.17}] 0.24
-    via1 [expr {$X + 2.17}] 0.24
-
-    tapcol MNW$k 0 11.0
-    tapcol MNW$k 1 11.0
-    rect metal2 [expr {$X + 1.25}] 10.82 [expr {$X + 1.95}] 11.18
-    gate MNW$k top
-    rect metal2 [expr {$X + 1.69}] 11.0 [expr {$X + 1.95}] 14.02
-
-    tapcol MNR$k 0 12.2
-    tapcol MNR$k 1 12.2
-    rect metal2 [expr {$X + 3.15}] 12.02 [expr {$X + 3.85}] 12.38
-    gate MNR$k top
-    rect metal2 [expr {$X + 3.34}] 12.2 [expr {$X + 3.66}] 12.73
-    m2 [expr {$X + 3.72}] 12.2 [expr {$X + 3.72}] 0.24
-    via1 [expr {$X + 3.72}] 0.24
+    # Q tied to VSS through the bypass
+    tapcol MNR$k 1 [centre MNR$k]
+    m2 [column MNR$k 0] $row(qline) [column MNR$k 1] $row(qline)
+    lassign [gate MNS$k bottom [offset MNS$k 1]] xg y
+    m2 $xg $y $xg $row(vss)
+    via1 $xg $row(vss)
+    lassign [gate MNR$k top] xg y
+    m2 $xg $y $xg $row(qline)
+    lassign [gate MNW$k top] xg y
+    set xd [tapcol MNW$k 1 $row(stub)]
+    tapcol MNW$k 1 $row(qline)
+    m2 $xg $y $x $y $x $row(stub) $xd $row(stub)
 }
 
 # START CELL AND EN INVERTER
+# X leaves on track B to the left and N3 arrives on track B from the right.
+# EN reaches the NAND through metal4, so that no EN line runs in the band
+# beside a node.
 proc start_block {X} {
-    global track
-    device MPA1 pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.5}] [up 23.7] bottom
-    device MPA2 pfet_01v8_lvt 3 0.35 1 [expr {$X + 3.0}] [up 23.7] bottom
-    device MPEN pfet_01v8 0.84 0.15 1 [expr {$X + 4.5}] [up 23.7] bottom
-    device MNA1 nfet_01v8_lvt 1.5 0.15 1 [expr {$X + 1.5}] 12.2 top
-    device MNA2 nfet_01v8_lvt 2 0.15 1 [expr {$X + 3.0}] 12.2 top
-    device MNL3 nfet_01v8 1.5 0.15 1 [expr {$X + 4.2}] 12.2 top
-    device MNEN nfet_01v8 0.42 0.15 1 [expr {$X + 5.8}] 12.2 top
+    global row track
+    device MPA2 pfet_01v8_lvt 3 0.35 1 [expr {$X + 1.2}] [expr {$row(p) + 1.5}] bottom
+    device MPA1 pfet_01v8_lvt 3 0.35 1 [expr {$X + 3.2}] [expr {$row(p) + 1.5}] bottom
+    device MPEN pfet_01v8 0.84 0.15 1 [expr {$X + 5.9}] [expr {$row(p) + 0.42}] bottom
+    device MNA2 nfet_01v8_lvt 2 0.15 1 [expr {$X + 1.2}] [expr {$row(n) + 1.0}] top
+    device MNA1 nfet_01v8_lvt 1.5 0.15 1 [expr {$X + 3.2}] [expr {$row(n) + 0.75}] top
+    device MNL3 nfet_01v8 1.5 0.15 1 [expr {$X + 4.4}] [expr {$row(n) + 0.75}] top
+    device MNEN nfet_01v8 0.42 0.15 1 [expr {$X + 5.9}] [expr {$row(n) + 0.21}] top
 
     # Rails
-    strap MPA1 1 [up 34.4]
-    strap MPA2 1 [up 34.4]
-    strap MPEN 1 [up 34.4]
-    strap MNA2 1 0.4
-    strap MNL3 0 0.4
-    strap MNL3 1 0.4
-    strap MNEN 1 0.4
-
-    # N3 and EN gates
-    lassign [gate MPA1 bottom] x1 y1
-    lassign [gate MNA1 top] x2 y2
-    m2 $x1 $y1 $x2 $y2
-    via2 $x1 $track(N3)
-    lassign [gate MNL3 top] x y
-    m2 $x $y $x $track(N3)
-    via2 $x $track(N3)
-    lassign [gate MPA2 bottom] x1 y1
-    lassign [gate MNA2 top] x2 y2
-    m2 $x1 $y1 $x2 $y2
-    via2 $x1 $track(EN)
-    lassign [gate MPEN bottom] x y
-    m2 $x $y $x $track(EN)
-    via2 $x $track(EN)
-    lassign [gate MNEN top] x y
-    m2 $x $y $x $track(EN)
-    via2 $x $track(EN)
+    set high [expr {$row(vdd) - 0.1}]
+    foreach {name i} {MPA2 0 MPA1 1 MPEN 0} { strap $name $i $high }
+    foreach {name i} {MNA2 0 MNL3 0 MNL3 1 MNEN 0} { strap $name $i 0.4 }
 
     # X
-    tapcol MPA1 0 [up 24.5]
-    tapcol MPA2 0 [up 24.5]
-    tapcol MNA1 0 12.5
-    m2 [column MPA2 0] [up 24.5] [expr {$X + 0.6}] [up 24.5] [expr {$X + 0.6}] 12.5 [column MNA1 0] 12.5
-    via2 [expr {$X + 0.6}] $track(X)
+    set xa [tapcol MPA2 1 $row(pdrain)]
+    set xb [tapcol MPA1 0 $row(pdrain)]
+    set xn [tapcol MNA1 0 [expr {$row(n) + 1.1}]]
+    set x [expr {$X + 2.3}]
+    m2 $xa $row(pdrain) $xb $row(pdrain)
+    m2 $x $row(pdrain) $x [expr {$row(n) + 1.1}] $xn [expr {$row(n) + 1.1}]
+    via2 $x $track(B)
 
     # XS
-    tapcol MNA1 1 11.7
-    tapcol MNA2 0 11.7
-    m2 [column MNA1 1] 11.7 [column MNA2 0] 11.7
+    tapcol MNA1 1 $row(qline)
+    tapcol MNA2 1 $row(qline)
+    m2 [column MNA2 1] $row(qline) [column MNA1 1] $row(qline)
 
-    # ENB
-    tapcol MPEN 0 [up 23.7]
-    tapcol MNEN 0 12.2
-    m2 [column MPEN 0] [up 23.7] [expr {$X + 5.1}] [up 23.7] [expr {$X + 5.1}] 12.2 [column MNEN 0] 12.2
-    via2 [expr {$X + 5.1}] $track(ENB)
+    # N3
+    lassign [gate MPA1 bottom] x yp
+    lassign [gate MNA1 top] x yn
+    lassign [gate MNL3 top] xl yl
+    m2 $xl $yl $x $yn $x $yp
+    via2 $x $track(B)
+
+    # EN to the NAND
+    lassign [gate MPA2 bottom] xg yp
+    lassign [gate MNA2 top] xg yn
+    set x [expr {$X + 0.5}]
+    m2 $xg $yp $x $yp $x $yn $xg $yn
+    via2 $x $yn
+    via3 $x $yn
+    m4 $x $yn $x $row(en)
+    via3 $x $row(en)
+
+    # EN to the inverter
+    lassign [gate MPEN bottom] xg yp
+    lassign [gate MNEN top] xg yn
+    set x [expr {$X + 5.2}]
+    m2 $xg $yn $x $yn $x $row(en)
+    m2 $x $yp $xg $yp
+    via2 $x $row(en)
+
+    # ENB through metal4 to its track
+    set x [tapcol MPEN 1 [centre MPEN]]
+    via2 $x [centre MPEN]
+    via3 $x [centre MPEN]
+    tapcol MNEN 1 [centre MNEN]
+    via2 $x [centre MNEN]
+    via3 $x [centre MNEN]
+    m4 $x [centre MNEN] $x [centre MPEN]
+    wire metal3 0.5 $x [centre MNEN] $x $row(enb)
 }
 
 # NODE BUFFER
 # Pass gate, B inverter and input inverter from left to right; the node
-# arrives on the stub at X + 5.3.
+# stub lands on the input gate line at X + 4.6.
 proc buffer {k X} {
     device MNT$k nfet_01v8 0.42 0.15 1 [expr {$X + 1.2}] -2.0 bottom
     device MPT$k pfet_01v8 0.42 0.15 1 [expr {$X + 1.2}] -6.5 top
@@ -374,7 +375,8 @@ proc buffer {k X} {
     lassign [gate MNB$k bottom] x1 y1
     lassign [gate MPB$k top] x2 y2
     m2 $x1 $y1 $x2 $y2
-    m2 $x1 -4.0 [expr {$X + 5.3}] -4.0
+    via2 $x1 -4.0
+    via3 $x1 -4.0
 
     # B
     foreach {name x} [list MNB$k 3.8 MNT$k 0.5] {
@@ -590,9 +592,7 @@ proc sampler {k X} {
     set f [sampler_row $k $X n down [expr {$rail3 - 0.64}] $rail3 $rows_f]
     set sampler_rails [list $rail0 $rail1 $rail2 $rail3 $f]
 
-    # Node from the stub
-    via2 [expr {$X + 5.3}] $stub_end
-    via3 [expr {$X + 5.3}] $stub_end
+    # Node stub
     lappend sampler_reach($k,IN) $stub_end
 
     # Net lines in metal4
@@ -607,40 +607,55 @@ proc sampler {k X} {
 drc off
 load fine_core -force
 
+# Folded order, so that no node link spans more than two tiles
 set xs {}
 for {set i 0} {$i < $tiles} {incr i} { lappend xs [expr {$i * $pitch}] }
-lassign $xs xstart xleft x0 x1 x2 x3 xright
+lassign $xs xleft x0 xstart x1 x3 x2 xright
 
-start_block $xstart
 stage_dummy L $xleft
-stage 0 $x0 7.7 8.7 X N0
-stage 1 $x1 6.91 7.53 N0 N1
-stage 2 $x2 6.91 7.53 N1 N2
-stage 3 $x3 6.91 7.53 N2 N3
+stage 0 $x0 6.16 5 2.9 B A
+start_block $xstart
+stage 1 $x1 4.605 6 2.51 A A
+stage 3 $x3 4.605 6 2.51 C B
+stage 2 $x2 4.605 6 2.51 A C
 stage_dummy R $xright
 
+# NODE TRACKS
+# N2 spans one tile and runs on past its stage, to the length of the others.
+m3node [expr {$xstart + 2.3}] $track(B) [expr {$x0 + 4.2}] $track(B)
+m3node [expr {$x0 + 4.9}] $track(A) [expr {$x1 + 4.2}] $track(A)
+m3node [expr {$x1 + 4.9}] $track(A) [expr {$x2 + 4.2}] $track(A)
+set reach [expr {$x1 + 4.2 - $x0 - 4.9}]
+m3node [expr {$x3 + 4.2}] $track(C) [expr {$x3 + 4.2 + $reach}] $track(C)
+m3node [expr {$x3 + 4.9}] $track(B) [expr {$xstart + 3.2}] $track(B)
+
+# Buffer and sampler below each stage; the stub is the input gate line of both
 foreach k {0 1 2 3} {
     set X [set x$k]
-    m2 [expr {$X + 5.3}] $stub_top [expr {$X + 5.3}] $stub_end
-    buffer $k $X
-    sampler $k $X
+    m4node [expr {$X + $stubx}] $row(stub) [expr {$X + $stubx}] $stub_end
+    buffer $k [expr {$X + $stubx - 4.6}]
+    sampler $k [expr {$X + $stubx - 5.3}]
 }
-drivers $xleft $x0
+drivers $xleft [expr {$x0 + $stubx - 4.6}]
 lassign $sampler_rails rail0 rail1 rail2 rail3 lowest
 
-# STOP tree: the same path from its root to every sampler
+# STOP tree: the same path from its root to every sampler. The pair under
+# stages 3 and 2 joins lower, to make up for its shorter branch.
+set clock [expr {$stubx - 0.7}]
 set branch [expr {$lowest - 1.2}]
-set trunk [expr {$branch - 1.0}]
-set left [expr {($x0 + $x1) / 2.0 + 4.6}]
-set right [expr {($x2 + $x3) / 2.0 + 4.6}]
-set root [expr {($left + $right) / 2.0}]
-m4 [expr {$x0 + 4.6}] $branch [expr {$x1 + 4.6}] $branch
-m4 [expr {$x2 + 4.6}] $branch [expr {$x3 + 4.6}] $branch
-m4 $left $branch $left $trunk $right $trunk $right $branch
+set low [expr {$branch - $pitch / 2.0}]
+set trunk [expr {$low - 1.0}]
+set left [expr {$xstart + $clock}]
+set right [expr {($x3 + $x2) / 2.0 + $clock}]
+set root [expr {$x1 + $clock}]
+m4 [expr {$x0 + $clock}] $branch [expr {$x1 + $clock}] $branch
+foreach X [list $x3 $x2] { m4 [expr {$X + $clock}] $branch [expr {$X + $clock}] $low }
+m4 [expr {$x3 + $clock}] $low [expr {$x2 + $clock}] $low
+m4 $left $branch $left $trunk $right $trunk $right $low
 
 # RAILS, WELLS AND TRACKS
 set outer [expr {$width + 1.2}]
-foreach {kind y} [list n [up 34.54] p 0.24 n -9.26 p $rail0 n $rail1 n $rail2 p $rail3] {
+foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 n $rail2 p $rail3] {
     rail $kind -1.2 $outer $y
     set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
     lappend rails($supply) $y
@@ -653,15 +668,15 @@ foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [
         foreach y $rails($supply) { via1 $x $y }
     }
 }
-rect nwell -1.5 [up 21.0] [expr {$width + 1.5}] [up 35.2]
+rect nwell -1.5 [expr {$row(p) - 0.8}] [expr {$width + 1.5}] [expr {$row(vdd) + 0.5}]
 rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
 rect nwell -1.5 [expr {$rail2 - 0.6}] [expr {$width + 1.5}] [expr {$rail1 + 2.6}]
-# Every track ends past the last stage, so all four nodes get the same length.
-set track_end [expr {$x3 + 5.6}]
-foreach name [array names track] {
-    set wide [expr {[string match N? $name] ? 0.3 : 0.4}]
-    wire metal3 $wide 0 $track($name) $track_end $track($name)
+foreach name {vbn enb en vbp} {
+    wire metal3 0.4 0 $row($name) $xright $row($name)
 }
+
+# Sampler references joined across the start cell's column
+m3 [expr {$x0 + $stubx - 6.2}] $ref_track [expr {$x2 + $stubx + 0.6}] $ref_track
 
 # PORTS
 proc port {name layer x y} {
@@ -670,17 +685,17 @@ proc port {name layer x y} {
     label $name c $layer
 }
 
-port VDD metal1 0.2 [up 34.54]
-port VSS metal1 0.2 0.24
-port EN metal3 0.3 $track(EN)
-port VBN metal3 0.3 $track(VBN)
-port VBP metal3 0.3 $track(VBP)
+port VDD metal1 0.2 $row(vdd)
+port VSS metal1 0.2 $row(vss)
+port EN metal3 0.3 $row(en)
+port VBN metal3 0.3 $row(vbn)
+port VBP metal3 0.3 $row(vbp)
 port CLK0 metal2 [expr {$xleft + 0.6}] -4.0
 port CLK4 metal2 [expr {$xleft + 3.0}] -4.0
 port STOP metal4 $root $trunk
 port VREF metal3 [expr {$x0 - 0.5}] $ref_track
 foreach k {0 1 2 3} {
-    port F$k metal4 [expr {[set x$k] + 1.1}] [lindex $sampler_reach($k,F) 0]
+    port F$k metal4 [expr {[set x$k] + $stubx - 4.2}] [lindex $sampler_reach($k,F) 0]
 }
 
 # OUTPUT

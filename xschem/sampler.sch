@@ -4,129 +4,174 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=MTAIL W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=CLK}
+T {INPUT STAGE} 200 20 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 200 0 0 {name=MINP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=DIP}
+C {devices/lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {tail sets integration current} 120 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 200 0 0 {name=MINP W=3 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 170 0 0 {name=l5 sig_type=std_logic lab=XP}
+T {lvt for overdrive at VREF at ss, -20 C} 120 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MINN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 170 0 0 {name=l5 sig_type=std_logic lab=DIN}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l6 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l7 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 480 200 0 0 {name=l7 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {WL 1.8 for 3.5 mV pair sigma, keeps IN near 4 fF} 420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MINN W=3 L=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 170 0 0 {name=l9 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 820 230 0 0 {name=l10 sig_type=std_logic lab=TAIL}
-C {devices/lab_pin.sym} 780 200 0 0 {name=l11 sig_type=std_logic lab=REF}
+T {matched to MINP} 420 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MTAIL W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 170 0 0 {name=l9 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 820 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 200 0 0 {name=l11 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {matched to MINP} 720 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MLNP W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 170 0 0 {name=l13 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1120 230 0 0 {name=l14 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l15 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1120 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {latch NMOS, about 0.1 of its offset reaches the input} 1020 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 200 0 0 {name=MLNN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 170 0 0 {name=l17 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1420 230 0 0 {name=l18 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1380 200 0 0 {name=l19 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1420 200 0 0 {name=l20 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MLPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {tail switch} 720 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=MPRE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 170 0 0 {name=l13 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1120 230 0 0 {name=l14 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 1080 200 0 0 {name=l15 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1120 200 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {holds TAIL at VDD while idle, so the pair is off} 1020 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MRDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 170 0 0 {name=l17 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 230 0 0 {name=l18 sig_type=std_logic lab=DIP}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l19 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 1420 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
+T {precharge} 1320 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MRDN W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 170 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 230 0 0 {name=l22 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=l23 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 1720 230 0 0 {name=l22 sig_type=std_logic lab=DIN}
+C {devices/lab_pin.sym} 1680 200 0 0 {name=l23 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {latch PMOS, about 0.04 of its offset reaches the input} 1620 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MLPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 470 0 0 {name=l25 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 530 0 0 {name=l26 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 180 500 0 0 {name=l27 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 220 500 0 0 {name=l28 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 500 500 0 0 {name=MRP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 470 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 530 0 0 {name=l30 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 480 500 0 0 {name=l31 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 520 500 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {output reset} 420 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MRN W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 820 530 0 0 {name=l34 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 780 500 0 0 {name=l35 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 820 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 500 0 0 {name=MRXP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 470 0 0 {name=l37 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 530 0 0 {name=l38 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 1080 500 0 0 {name=l39 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {drain reset clears the last decision} 1020 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MRXN W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 470 0 0 {name=l41 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 530 0 0 {name=l42 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 1380 500 0 0 {name=l43 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 1420 500 0 0 {name=l44 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=MFP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 470 0 0 {name=l45 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1720 530 0 0 {name=l46 sig_type=std_logic lab=F}
-C {devices/lab_pin.sym} 1680 500 0 0 {name=l47 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 1720 500 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {NAND pair holds F through reset} 1620 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MFP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 770 0 0 {name=l49 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 220 830 0 0 {name=l50 sig_type=std_logic lab=F}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l51 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 220 800 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MFN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 770 0 0 {name=l53 sig_type=std_logic lab=F}
-C {devices/lab_pin.sym} 520 830 0 0 {name=l54 sig_type=std_logic lab=SF}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l55 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 520 800 0 0 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MFN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 770 0 0 {name=l57 sig_type=std_logic lab=SF}
-C {devices/lab_pin.sym} 820 830 0 0 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 780 800 0 0 {name=l59 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l60 sig_type=std_logic lab=VSS}
-T {OP and ON drive the lower NMOS, so both see the same gate load in either state of F} 720 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 800 0 0 {name=MBP1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1120 770 0 0 {name=l61 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1120 830 0 0 {name=l62 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l63 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 1120 800 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 800 0 0 {name=MBP2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1420 770 0 0 {name=l65 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 830 0 0 {name=l66 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1380 800 0 0 {name=l67 sig_type=std_logic lab=F}
-C {devices/lab_pin.sym} 1420 800 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 800 0 0 {name=MBN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 770 0 0 {name=l69 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1720 830 0 0 {name=l70 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 1680 800 0 0 {name=l71 sig_type=std_logic lab=F}
-C {devices/lab_pin.sym} 1720 800 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1100 0 0 {name=MBN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 1070 0 0 {name=l73 sig_type=std_logic lab=SB}
-C {devices/lab_pin.sym} 220 1130 0 0 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l75 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 220 1100 0 0 {name=l76 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 200 1400 0 0 {name=CWOP m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 200 1370 0 0 {name=l77 sig_type=std_logic lab=OP}
-C {devices/lab_pin.sym} 200 1430 0 0 {name=l78 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 400 1400 0 0 {name=CWON m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 400 1370 0 0 {name=l79 sig_type=std_logic lab=ON}
-C {devices/lab_pin.sym} 400 1430 0 0 {name=l80 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 600 1400 0 0 {name=CWXP m=1 value=0.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 600 1370 0 0 {name=l81 sig_type=std_logic lab=XP}
-C {devices/lab_pin.sym} 600 1430 0 0 {name=l82 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 800 1400 0 0 {name=CWXN m=1 value=0.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 800 1370 0 0 {name=l83 sig_type=std_logic lab=XN}
-C {devices/lab_pin.sym} 800 1430 0 0 {name=l84 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1000 1400 0 0 {name=CWF m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 1370 0 0 {name=l85 sig_type=std_logic lab=F}
-C {devices/lab_pin.sym} 1000 1430 0 0 {name=l86 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 1200 1400 0 0 {name=CWFB m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 1200 1370 0 0 {name=l87 sig_type=std_logic lab=FB}
-C {devices/lab_pin.sym} 1200 1430 0 0 {name=l88 sig_type=std_logic lab=VSS}
-T {wire estimates} 200 1480 0 0 0.2 0.2 {}
+T {precharge} 1620 250 0 0 0.2 0.2 {}
+T {NODE LOAD} 200 420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MCN W=0.9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 570 0 0 {name=l25 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 630 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l27 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 220 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {gate load} 120 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MCP W=0.9 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 570 0 0 {name=l29 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 520 630 0 0 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 480 600 0 0 {name=l31 sig_type=std_logic lab=IN}
+C {devices/lab_pin.sym} 520 600 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {gate load} 420 650 0 0 0.2 0.2 {}
+T {LATCH STAGE} 200 820 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MCKP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l33 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l34 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l35 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l36 sig_type=std_logic lab=VDD}
+T {clock inverter} 120 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MCKN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 970 0 0 {name=l37 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 520 1030 0 0 {name=l38 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 1000 0 0 {name=l39 sig_type=std_logic lab=CLK}
+C {devices/lab_pin.sym} 520 1000 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {clock inverter} 420 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MTAIL2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 970 0 0 {name=l41 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 820 1030 0 0 {name=l42 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 780 1000 0 0 {name=l43 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 820 1000 0 0 {name=l44 sig_type=std_logic lab=VDD}
+T {latch supply, off while idle} 720 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=MLPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 970 0 0 {name=l45 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 1120 1030 0 0 {name=l46 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 1080 1000 0 0 {name=l47 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 1120 1000 0 0 {name=l48 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MLPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 970 0 0 {name=l49 sig_type=std_logic lab=LT}
+C {devices/lab_pin.sym} 1420 1030 0 0 {name=l50 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l51 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 1420 1000 0 0 {name=l52 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1000 0 0 {name=MLNP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1720 970 0 0 {name=l53 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 1720 1030 0 0 {name=l54 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1680 1000 0 0 {name=l55 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 1720 1000 0 0 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MLNN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1270 0 0 {name=l57 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 220 1330 0 0 {name=l58 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 1300 0 0 {name=l59 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 220 1300 0 0 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 1270 0 0 {name=l61 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 520 1330 0 0 {name=l62 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 1300 0 0 {name=l63 sig_type=std_logic lab=DIP}
+C {devices/lab_pin.sym} 520 1300 0 0 {name=l64 sig_type=std_logic lab=VSS}
+T {releases OP first when DIP falls first} 420 1350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MXN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1270 0 0 {name=l65 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 820 1330 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 1300 0 0 {name=l67 sig_type=std_logic lab=DIN}
+C {devices/lab_pin.sym} 820 1300 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {SR LATCH} 200 1520 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=MFP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1670 0 0 {name=l69 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 1730 0 0 {name=l70 sig_type=std_logic lab=SF}
+C {devices/lab_pin.sym} 180 1700 0 0 {name=l71 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 220 1700 0 0 {name=l72 sig_type=std_logic lab=VDD}
+T {NOR pair holds F through reset} 120 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1700 0 0 {name=MFP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 1670 0 0 {name=l73 sig_type=std_logic lab=SF}
+C {devices/lab_pin.sym} 520 1730 0 0 {name=l74 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 480 1700 0 0 {name=l75 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 520 1700 0 0 {name=l76 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1700 0 0 {name=MFN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 1670 0 0 {name=l77 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 820 1730 0 0 {name=l78 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 780 1700 0 0 {name=l79 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 820 1700 0 0 {name=l80 sig_type=std_logic lab=VSS}
+T {OP and ON drive the PMOS at VDD, whose channel does not change with F} 720 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1700 0 0 {name=MFN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 1670 0 0 {name=l81 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 1120 1730 0 0 {name=l82 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1080 1700 0 0 {name=l83 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1120 1700 0 0 {name=l84 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1700 0 0 {name=MBP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1420 1670 0 0 {name=l85 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1420 1730 0 0 {name=l86 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 1380 1700 0 0 {name=l87 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 1420 1700 0 0 {name=l88 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 1700 0 0 {name=MBP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1720 1670 0 0 {name=l89 sig_type=std_logic lab=SB}
+C {devices/lab_pin.sym} 1720 1730 0 0 {name=l90 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1680 1700 0 0 {name=l91 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 1720 1700 0 0 {name=l92 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=MBN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 220 1970 0 0 {name=l93 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 220 2030 0 0 {name=l94 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l95 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 220 2000 0 0 {name=l96 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=MBN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 1970 0 0 {name=l97 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 520 2030 0 0 {name=l98 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 480 2000 0 0 {name=l99 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 520 2000 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 200 2400 0 0 {name=CWDP m=1 value=0.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 200 2370 0 0 {name=l101 sig_type=std_logic lab=DIP}
+C {devices/lab_pin.sym} 200 2430 0 0 {name=l102 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 400 2400 0 0 {name=CWDN m=1 value=0.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 400 2370 0 0 {name=l103 sig_type=std_logic lab=DIN}
+C {devices/lab_pin.sym} 400 2430 0 0 {name=l104 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 600 2400 0 0 {name=CWT m=1 value=0.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 600 2370 0 0 {name=l105 sig_type=std_logic lab=TAIL}
+C {devices/lab_pin.sym} 600 2430 0 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 800 2400 0 0 {name=CWOP m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 800 2370 0 0 {name=l107 sig_type=std_logic lab=OP}
+C {devices/lab_pin.sym} 800 2430 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1000 2400 0 0 {name=CWON m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 2370 0 0 {name=l109 sig_type=std_logic lab=ON}
+C {devices/lab_pin.sym} 1000 2430 0 0 {name=l110 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1200 2400 0 0 {name=CWCB m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 2370 0 0 {name=l111 sig_type=std_logic lab=CLKB}
+C {devices/lab_pin.sym} 1200 2430 0 0 {name=l112 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1400 2400 0 0 {name=CWF m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 1400 2370 0 0 {name=l113 sig_type=std_logic lab=F}
+C {devices/lab_pin.sym} 1400 2430 0 0 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1600 2400 0 0 {name=CWFB m=1 value=0.5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {devices/lab_pin.sym} 1600 2370 0 0 {name=l115 sig_type=std_logic lab=FB}
+C {devices/lab_pin.sym} 1600 2430 0 0 {name=l116 sig_type=std_logic lab=VSS}
+T {wire estimates} 200 2480 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 200 0 0 {name=p1 lab=IN}
 C {devices/ipin.sym} -200 260 0 0 {name=p2 lab=REF}
 C {devices/ipin.sym} -200 320 0 0 {name=p3 lab=CLK}

@@ -10,7 +10,7 @@ C {devices/lab_pin.sym} 220 170 0 0 {name=l1 sig_type=std_logic lab=DIP}
 C {devices/lab_pin.sym} 220 230 0 0 {name=l2 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 220 200 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {lvt for overdrive at VREF at ss, -20 C} 120 250 0 0 0.2 0.2 {}
+T {lvt for overdrive at VREF at ss, -20 C, and 0.15 um^2 for little channel charge} 120 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 200 0 0 {name=MINN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l5 sig_type=std_logic lab=DIN}
 C {devices/lab_pin.sym} 520 230 0 0 {name=l6 sig_type=std_logic lab=TAIL}
@@ -22,131 +22,142 @@ C {devices/lab_pin.sym} 820 170 0 0 {name=l9 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l10 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l11 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {tail switch} 720 250 0 0 0.2 0.2 {}
+T {wide, so TAIL falls within a few ps of STOP} 720 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 200 0 0 {name=MPRE W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 170 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l14 sig_type=std_logic lab=TAIL}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l15 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l16 sig_type=std_logic lab=VDD}
-T {holds TAIL at VDD while idle, so the pair is off} 1020 250 0 0 0.2 0.2 {}
+T {holds TAIL at VDD while STOP is low, so the pair is off and its load never drifts} 1020 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MRDP W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l18 sig_type=std_logic lab=DIP}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l19 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {precharge} 1320 250 0 0 0.2 0.2 {}
+T {minimum precharge, off during the decision} 1320 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 200 0 0 {name=MRDN W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 170 0 0 {name=l21 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l22 sig_type=std_logic lab=DIN}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l23 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {precharge} 1620 250 0 0 0.2 0.2 {}
+T {matched to MRDP} 1620 250 0 0 0.2 0.2 {}
 T {NODE LOAD} 200 420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MCN W=0.9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 570 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 630 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l27 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 220 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {gate load} 120 650 0 0 0.2 0.2 {}
+T {restores the first cut's node load, with which the bias centres the period} 120 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MCP W=0.9 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 570 0 0 {name=l29 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 520 630 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 480 600 0 0 {name=l31 sig_type=std_logic lab=IN}
 C {devices/lab_pin.sym} 520 600 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {gate load} 420 650 0 0 0.2 0.2 {}
+T {same area as MCN, so the load is even about mid-rail} 420 650 0 0 0.2 0.2 {}
 T {LATCH STAGE} 200 820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MCKP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l34 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l35 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {clock inverter} 120 1050 0 0 0.2 0.2 {}
+T {clock inverter for the latch tail} 120 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MCKN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 970 0 0 {name=l37 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l39 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {clock inverter} 420 1050 0 0 0.2 0.2 {}
+T {clock inverter for the latch tail} 420 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MTAIL2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 970 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=l42 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l43 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {latch supply, off while idle} 720 1050 0 0 0.2 0.2 {}
+T {latch supply, wide for headroom at 1.62 V, off while idle} 720 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=MLPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 970 0 0 {name=l45 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 1120 1030 0 0 {name=l46 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=l47 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1120 1000 0 0 {name=l48 sig_type=std_logic lab=VDD}
+T {latch PMOS} 1020 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MLPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l49 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l50 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l51 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {matched to MLPP} 1320 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 1000 0 0 {name=MLNP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 970 0 0 {name=l53 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1720 1030 0 0 {name=l54 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1000 0 0 {name=l55 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1720 1000 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {lvt for regeneration gain at ss, -20 C} 1620 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1300 0 0 {name=MLNN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1270 0 0 {name=l57 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 220 1330 0 0 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 1300 0 0 {name=l59 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 220 1300 0 0 {name=l60 sig_type=std_logic lab=VSS}
+T {matched to MLNP} 120 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 1300 0 0 {name=MXP W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 1270 0 0 {name=l61 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 520 1330 0 0 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 1300 0 0 {name=l63 sig_type=std_logic lab=DIP}
 C {devices/lab_pin.sym} 520 1300 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {releases OP first when DIP falls first} 420 1350 0 0 0.2 0.2 {}
+T {holds OP low while idle and releases it as DIP falls} 420 1350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1300 0 0 {name=MXN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1270 0 0 {name=l65 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 820 1330 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 1300 0 0 {name=l67 sig_type=std_logic lab=DIN}
 C {devices/lab_pin.sym} 820 1300 0 0 {name=l68 sig_type=std_logic lab=VSS}
+T {matched to MXP} 720 1350 0 0 0.2 0.2 {}
 T {SR LATCH} 200 1520 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1700 0 0 {name=MFP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1670 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1730 0 0 {name=l70 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l71 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 220 1700 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {NOR pair holds F through reset} 120 1750 0 0 0.2 0.2 {}
+T {1 um, so F settles within 1 ns at ss, -20 C} 120 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 1700 0 0 {name=MFP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 1670 0 0 {name=l73 sig_type=std_logic lab=SF}
 C {devices/lab_pin.sym} 520 1730 0 0 {name=l74 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 480 1700 0 0 {name=l75 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 520 1700 0 0 {name=l76 sig_type=std_logic lab=VDD}
+T {NOR pair holds F through reset} 420 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1700 0 0 {name=MFN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 1670 0 0 {name=l77 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 820 1730 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 1700 0 0 {name=l79 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 820 1700 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {OP and ON drive the PMOS at VDD, whose channel does not change with F} 720 1750 0 0 0.2 0.2 {}
+T {minimum} 720 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1700 0 0 {name=MFN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 1670 0 0 {name=l81 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1120 1730 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 1700 0 0 {name=l83 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1120 1700 0 0 {name=l84 sig_type=std_logic lab=VSS}
+T {minimum} 1020 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1700 0 0 {name=MBP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 1670 0 0 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 1730 0 0 {name=l86 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1380 1700 0 0 {name=l87 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1420 1700 0 0 {name=l88 sig_type=std_logic lab=VDD}
+T {OP and ON drive the PMOS at VDD, whose channel does not change with F} 1320 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 1700 0 0 {name=MBP2 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 1670 0 0 {name=l89 sig_type=std_logic lab=SB}
 C {devices/lab_pin.sym} 1720 1730 0 0 {name=l90 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 1680 1700 0 0 {name=l91 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 1720 1700 0 0 {name=l92 sig_type=std_logic lab=VDD}
+T {as MFP2} 1620 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=MBN1 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1970 0 0 {name=l93 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 220 2030 0 0 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 2000 0 0 {name=l95 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 220 2000 0 0 {name=l96 sig_type=std_logic lab=VSS}
+T {minimum} 120 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 2000 0 0 {name=MBN2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 1970 0 0 {name=l97 sig_type=std_logic lab=FB}
 C {devices/lab_pin.sym} 520 2030 0 0 {name=l98 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 2000 0 0 {name=l99 sig_type=std_logic lab=F}
 C {devices/lab_pin.sym} 520 2000 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {minimum} 420 2050 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 2400 0 0 {name=CWDP m=1 value=0.3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 200 2370 0 0 {name=l101 sig_type=std_logic lab=DIP}
 C {devices/lab_pin.sym} 200 2430 0 0 {name=l102 sig_type=std_logic lab=VSS}

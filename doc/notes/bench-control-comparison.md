@@ -1,0 +1,5 @@
+# benches: bisection in the bins deck moved one way only
+
+The first bins deck compared F with `let late = (fend > vhalf) ...`. Inside an ngspice control block `>` redirects the output of the command to a file (here a file named after the right-hand side), so the comparison never ran and every step of the bisection took the same branch (bench bins, tt).
+
+Fix: comparisons in the control block use `gt`, `lt` and `eq`. The post-processing also fails a boundary whose search never saw both decisions.

@@ -1,5 +1,7 @@
 # sampler: slow decision at the slow corner
 
-At ss, 1.62 V, -20 C, the input common mode of 0.81 V leaves little overdrive for the NMOS pair. The sampler takes 1.27 ns to decide a 10 mV input and its metastability time constant is 123 ps (bench sampler_tb). A 1 ns clock-high phase in the bench was shorter than that, so the first slow run failed.
+At ss, 1.62 V, -20 C, the input common mode of 0.81 V left little overdrive for the first cut's NMOS pair (nfet_01v8, L 0.6 um). The sampler took 1.27 ns to decide a 10 mV input and its metastability time constant was 123 ps (bench sampler_tb). A 1 ns clock-high phase in the bench was shorter than that, so the first slow run failed, and in the channel the decision followed the node for hundreds of picoseconds after STOP: F0 flipped for a STOP 457 ps before N0's rising crossing but 172 ps before its falling one.
 
-Fix in the bench: the clock period is 4 ns. The circuit is not changed yet. F is read hundreds of nanoseconds after STOP, so the decision time does not limit the frame, but the time constant enters the model's metastability window. A double-tail comparator or an input stage that does not stack under the latch is the likely remedy.
+Fix in the bench: the clock period is 4 ns.
+
+Fix in the circuit: a double-tail sampler with a low-threshold pair (nfet_01v8_lvt, W 1 um, L 0.15 um) and low-threshold latch NMOS. In bench bins the flip offsets of one sampler's rising and falling edges now differ by at most 0.067 bin over the five corners, and the common delay from STOP to the sampling instant is about 100 ps at slow and 15 to 40 ps at fast.

@@ -2,7 +2,6 @@ bins: fine_core with its bias, sampler flips found by bisection of the STOP time
 .option num_threads=1
 
 .param ten=0.2n tstop=1
-.param half={vdd/2}
 .csparam vhalf={vdd/2}
 .csparam tenable={ten}
 

@@ -4,4 +4,4 @@ At ss, 1.62 V, -20 C, the input common mode of 0.81 V left little overdrive for 
 
 Fix in the bench: the clock period is 4 ns.
 
-Fix in the circuit: a double-tail sampler with a low-threshold pair (nfet_01v8_lvt, W 1 um, L 0.15 um) and low-threshold latch NMOS. In bench bins the flip offsets of one sampler's rising and falling edges now differ by at most 0.067 bin over the five corners, and the common delay from STOP to the sampling instant is about 100 ps at slow and 15 to 40 ps at fast.
+Fix in the circuit: a double-tail sampler with a low-threshold pair (nfet_01v8_lvt, W 1 um, L 0.15 um) and low-threshold latch NMOS. In bench bins the flip offsets of one sampler's rising and falling edges now differ by at most 0.067 bin over the five corners with nominal devices, and the common delay from STOP to the sampling instant is about 100 ps at slow, 48 ps at tt and 27 ps at fast.

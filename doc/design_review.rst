@@ -64,10 +64,12 @@ now, or says plainly that none does yet.
      - S0 and S4 sit at their clock roots. Their apertures are to come from
        the routed clock latency and a transistor run of the kit's flop, and go
        into the model and the d_cosim clock delays.
-     - Decoder test test_coarse_boundary_with_apertures holds the decoder to
-       apertures within 0.9 bin. Row conversion places photons on both sides
-       of a coarse boundary. The aperture measurement, the flow and the model
-       are not built yet (pending).
+     - Bench aperture bisects the STOP times at which S0 and S4 on the kit's
+       flop capture, against the decoded starts of phases 3 and 7, and row
+       aperture_margin holds at least 0.5 bin at every corner. Decoder tests
+       test_coarse_boundary_with_apertures and test_every_phase_with_apertures
+       hold the decoder to apertures from -0.9 to +2.9 bins. The routed
+       clock latency waits for the flow (pending).
    * - R6
      - A power-down fault planted in a VREF replica could not fail its row,
        because the replica is already off in PD.
@@ -103,3 +105,96 @@ now, or says plainly that none does yet.
      - The budget is 320 uA against the 450 uA limit, and the supply bench
        runs the logic on transistors.
      - Row active_current at tt (bench supply).
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was then run outside its own benches: the ring at
+the crossings of the passives' corner with the transistors', power-down
+entered from a running gate, the S0 and S4 apertures by bisection with the
+kit's flops, and conversions deep in the range. A second reading of the
+amended plan added R14 to R17.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R11
+     - The idle sampler's tail floated while STOP was low and was pumped by
+       its ring node for hundreds of periods, so the node load and the period
+       drifted. Period 2 was 0.79% long at slow and the time error reached
+       2.6 LSB by period 400.
+     - serious
+     - Every idle sampler's input pair is held in one defined state with no
+       static current.
+     - Rows startup_settle (at most 0.3% from period 2) and startup_drift
+       (at most 0.5 LSB accumulated over periods 2 to 511) on bench startup,
+       and row frame_deep (one photon near 750 ns) at the four corners other
+       than tt.
+   * - R12
+     - At ff, 85 C, 1.98 V with res and cap high the LSB was 401.9 ps,
+       because the poly-resistor branch of the bias set part of the stage
+       current and its corner moved the period by 13%.
+     - serious
+     - The resistor's corner is cancelled by a ratio of matched poly
+       resistors, with 3% margin on lsb and range.
+     - Rows lsb and range at all five corners, each at both supply and
+       temperature ends, and make crossings (doc/crossings.md).
+   * - R13
+     - At slow the NMOS sampler pair was barely on at VREF = 0.81 V, so F0
+       flipped 457 ps before a rising crossing but 172 ps before a falling
+       one. Alternate bins were about 2 and 0 bins wide, and a stop just
+       after the decoded start of phase 2 read one period early.
+     - serious
+     - The sampler is redesigned so that rising and falling nodes flip at
+       the same instant within 0.1 bin.
+     - Row sampler_split on bench bins at every corner, and row bin_error
+       with ten mismatch draws at tt and slow.
+   * - R14
+     - With the count selected on F[2], S4 with 150 ps of routing kept only
+       0.57 bin to the start of phase 6 at slow, which left the sampler about
+       20 ps of delay.
+     - serious
+     - The decoder selects the count on F[3]. The count serves phases 3 to 6
+       and W the rest, so apertures from -1 to +3 bins decode correctly.
+     - Decoder tests with apertures over the new window and four cases just
+       outside it that must decode wrongly. Row aperture_margin.
+   * - R15
+     - The sampler pair's channel charge comes off a 20 fF ring node that
+       its starved source does not restore, splitting rising and falling
+       boundaries by about 0.17 bin.
+     - serious
+     - The input pair is sized for charge.
+     - Row sampler_split on bench bins.
+   * - R16
+     - The period budget's terms added to 18% before any temperature term,
+       and a smaller share of resistor current does not help.
+     - minor
+     - The resistor corner is cancelled by a ratio and the temperature term
+       is budgeted beside the supply term.
+     - Rows lsb and range at all five corners.
+   * - R17
+     - The ring rows ran only the three named corners with their own
+       passives, so the failing crossing was in no row.
+     - serious
+     - The corners slow_rc and fast_rc were added, and every row without a
+       corner list runs there.
+     - Rows lsb, range, startup and conversion at all five corners.
+   * - P1
+     - Power-down was thought to leave N0 to N3 floating for about 1 ms, so
+       that leakage could set them and their recovery after PD could clock
+       CLK4 and toggle W before EN, an 8 LSB error with HIT set.
+     - none
+     - No change. While EN is low the bypass devices short every starving
+       device, so the cells are plain inverters that hold the 0101 rest
+       state through PD. Nodes float only while PD and EN are both high.
+     - Bench pdcycle raises PD during a running gate, drops EN 50 ns later
+       inside the power-down, holds PD for 3 us and opens the next gate 300
+       ns after PD release. Row pd_clock_edges holds zero CLK0 and CLK4
+       edges before EN, and row pd_conversion holds the next conversion
+       within 1.5 LSB, at every corner.

@@ -41,19 +41,6 @@ C {devices/lab_pin.sym} 1720 230 0 0 {name=l22 sig_type=std_logic lab=DIN}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l23 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {matched to MRDP} 1620 250 0 0 0.2 0.2 {}
-T {NODE LOAD} 200 420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MCN W=0.9 L=0.3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 570 0 0 {name=l25 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 220 630 0 0 {name=l26 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l27 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {restores the first cut's node load, with which the bias centres the period} 120 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 600 0 0 {name=MCP W=0.9 L=0.3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 520 570 0 0 {name=l29 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 520 630 0 0 {name=l30 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l31 sig_type=std_logic lab=IN}
-C {devices/lab_pin.sym} 520 600 0 0 {name=l32 sig_type=std_logic lab=VDD}
-T {same area as MCN, so the load is even about mid-rail} 420 650 0 0 0.2 0.2 {}
 T {LATCH STAGE} 200 820 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MCKP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l33 sig_type=std_logic lab=VDD}

@@ -13,7 +13,6 @@ array set row {
 # links that run back along the row.
 array set track {C 8.8 B 10.0 A 11.2}
 set stubx 4.42
-set stub_end -9.7
 
 # PRIMITIVES
 
@@ -445,8 +444,10 @@ proc drivers {X bufferX} {
 # Rows of devices, each with a channel of metal3 tracks on its open side.
 # Columns take the near tracks and gates the far ones, so that no column
 # line runs beside a gate via; a net used both ways gets two tracks, which
-# its metal4 line joins.
-set sampler_verticals {FB 0.4 F 1.1 ON 1.8 OP 2.5 XN 3.2 XP 3.9 CLK 4.6 IN 5.3}
+# its metal4 line joins. IN has no track: the node stub lands on the input
+# gate's own via beside the device.
+set sampler_verticals {DIN 0.3 ON 1.0 CLK 1.7 CLKB 2.4 TAIL 3.1 F 3.8 FB 4.5 OP 5.2 DIP 5.9}
+set sampler_input 5.9
 
 proc row_tracks {devices} {
     set tracks {}
@@ -455,7 +456,7 @@ proc row_tracks {devices} {
             lassign $spec name type w l x col0 col1 gate
             set nets [expr {$group eq "columns" ? [list $col0 $col1] : [list $gate]}]
             foreach net $nets {
-                if {$net in {VDD VSS}} continue
+                if {$net in {VDD VSS IN}} continue
                 if {[lsearch -exact $tracks "$group $net"] < 0} { lappend tracks "$group $net" }
             }
         }
@@ -471,10 +472,11 @@ proc rail_under {y devices} {
     return [expr {$y - 0.8 - 0.8 * ($count - 1) - 0.9 - $widest - 0.64}]
 }
 
-proc sampler_row {k X kind side edge rail devices} {
-    global sampler_verticals dev
+proc sampler_row {k X side edge rail devices} {
+    global sampler_verticals sampler_input dev
     array set vertical $sampler_verticals
     set sign [expr {$side eq "down" ? -1 : 1}]
+    set pads [expr {$side eq "down" ? "bottom" : "top"}]
     set rails {VDD VSS}
 
     # Devices, aligned on the rail side
@@ -483,7 +485,7 @@ proc sampler_row {k X kind side edge rail devices} {
         lassign $spec name type w l x col0 col1 gate
         set widest [expr {max($widest, $w)}]
         set y [expr {$edge + $sign * $w / 2.0}]
-        device $name$k $type $w $l 1 [expr {$X + $x}] $y [expr {$side eq "down" ? "bottom" : "top"}]
+        device $name$k $type $w $l 1 [expr {$X + $x}] $y $pads
     }
 
     set tracks [row_tracks $devices]
@@ -514,6 +516,15 @@ proc sampler_row {k X kind side edge rail devices} {
             dict lappend reach "columns $net" $cx
         }
         set gx [dict get $dev($name) x]
+        if {$gate eq "IN"} {
+            set dx [expr {$X + $sampler_input - $gx}]
+            lassign [gate $name $pads $dx 1] gx gy
+            via2 $gx $gy
+            via3 $gx $gy
+            global sampler_pad
+            set sampler_pad $gy
+            continue
+        }
         set pad [expr {$side eq "down" ? [edge $name bottom] - 0.32 : [edge $name top] + 0.32}]
         set ty [dict get $height "gates $gate"]
         wire metal1 0.2 $gx $pad $gx $ty
@@ -537,68 +548,68 @@ proc sampler_row {k X kind side edge rail devices} {
         if {$net eq "REF"} {
             global ref_track
             set ref_track $ty
-            set xs [list [expr {$X - 0.9}] [expr {$X + 5.9}]]
         }
         m3 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty
     }
     return [expr {$first + $sign * 0.8 * ([llength $tracks] - 1)}]
 }
 
+# First stage at the top, under the stub; the output latch at the bottom.
 proc sampler {k X} {
-    global sampler_verticals sampler_reach sampler_rails stub_end
+    global sampler_verticals sampler_reach sampler_rails
     array unset sampler_reach $k,*
-    set rows_b {
-        {MRN pfet_01v8 0.42 0.15 0.4 ON VDD CLK}
-        {MRXN pfet_01v8 0.42 0.15 2.0 XN VDD CLK}
-        {MFP1 pfet_01v8 0.42 0.15 3.6 F VDD OP}
-        {MFP2 pfet_01v8 0.42 0.15 5.2 F VDD FB}
+    set first_stage {
+        {MINP nfet_01v8_lvt 1 0.15 5.2 TAIL DIP IN}
+        {MTAIL nfet_01v8 2 0.15 2.8 TAIL VSS CLK}
+        {MINN nfet_01v8_lvt 1 0.15 0.4 DIN TAIL REF}
     }
-    set rows_d {
-        {MINP nfet_01v8 3 0.6 0.4 XP TAIL IN}
-        {MTAIL nfet_01v8 3 0.15 2.8 TAIL VSS CLK}
-        {MINN nfet_01v8 3 0.6 5.2 XN TAIL REF}
+    set second_stage {
+        {MXN nfet_01v8 1 0.15 0.4 ON VSS DIN}
+        {MLNN nfet_01v8_lvt 1 0.15 2.0 ON VSS OP}
+        {MLNP nfet_01v8_lvt 1 0.15 3.6 VSS OP ON}
+        {MXP nfet_01v8 1 0.15 5.2 VSS OP DIP}
     }
-    set rows_f {
-        {MFN1 nfet_01v8 0.42 0.15 0.4 SF VSS OP}
-        {MFN2 nfet_01v8 0.42 0.15 2.0 F SF FB}
-        {MBN2 nfet_01v8 0.42 0.15 3.6 FB SB F}
-        {MBN1 nfet_01v8 0.42 0.15 5.2 SB VSS ON}
+    set latch_n {
+        {MCKN nfet_01v8 0.5 0.15 0.4 CLKB VSS CLK}
+        {MFN1 nfet_01v8 0.42 0.15 1.6 F VSS ON}
+        {MFN2 nfet_01v8 0.42 0.15 2.8 VSS F FB}
+        {MBN1 nfet_01v8 0.42 0.15 4.0 FB VSS OP}
+        {MBN2 nfet_01v8 0.42 0.15 5.2 VSS FB F}
+    }
+    set resets {
+        {MRDN pfet_01v8 0.42 0.15 0.4 DIN VDD CLK}
+        {MPRE pfet_01v8 0.42 0.15 2.0 TAIL VDD CLK}
+        {MCKP pfet_01v8 1 0.15 3.6 CLKB VDD CLK}
+        {MRDP pfet_01v8 0.42 0.15 5.2 VDD DIP CLK}
+    }
+    set second_tail {
+        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
+        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
+        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
+    }
+    set latch_p {
+        {MFP1 pfet_01v8 1 0.15 0.4 VDD SF ON}
+        {MFP2 pfet_01v8 1 0.15 2.0 SF F FB}
+        {MBP2 pfet_01v8 1 0.15 3.6 FB SB F}
+        {MBP1 pfet_01v8 1 0.15 5.2 SB VDD OP}
     }
 
-    set rows_a {
-        {MRXP pfet_01v8 0.42 0.15 0.4 XP VDD CLK}
-        {MRP pfet_01v8 0.42 0.15 2.0 OP VDD CLK}
-        {MLPP pfet_01v8 1 0.15 3.6 OP VDD ON}
-        {MLPN pfet_01v8 1 0.15 5.2 ON VDD OP}
-    }
-    set rows_c {
-        {MBP1 pfet_01v8 0.42 0.15 1.2 FB VDD ON}
-        {MBP2 pfet_01v8 0.42 0.15 4.0 FB VDD F}
-    }
-
-    # Input pair first, so that the node reaches its gate directly
     set rail0 -10.4
-    set d [sampler_row $k $X n down [expr {$rail0 - 0.64}] $rail0 $rows_d]
-    set e [sampler_row $k $X n down [expr {$d - 0.8}] $rail0 {
-        {MLNP nfet_01v8 2 0.15 1.2 OP XP ON}
-        {MLNN nfet_01v8 2 0.15 4.0 ON XN OP}
-    }]
-    set rail1 [rail_under $e $rows_a]
-    sampler_row $k $X p up [expr {$rail1 + 0.64}] $rail1 $rows_a
-    set b [sampler_row $k $X p down [expr {$rail1 - 0.64}] $rail1 $rows_b]
-    set rail2 [rail_under $b $rows_c]
-    sampler_row $k $X p up [expr {$rail2 + 0.64}] $rail2 $rows_c
-    set rail3 [expr {$rail2 - 1.6}]
-    set f [sampler_row $k $X n down [expr {$rail3 - 0.64}] $rail3 $rows_f]
-    set sampler_rails [list $rail0 $rail1 $rail2 $rail3 $f]
-
-    # Node stub
-    lappend sampler_reach($k,IN) $stub_end
+    set a [sampler_row $k $X down [expr {$rail0 - 0.64}] $rail0 $first_stage]
+    set rail1 [rail_under $a $second_stage]
+    sampler_row $k $X up [expr {$rail1 + 0.64}] $rail1 $second_stage
+    set b [sampler_row $k $X down [expr {$rail1 - 0.64}] $rail1 $latch_n]
+    set rail2 [rail_under $b $resets]
+    sampler_row $k $X up [expr {$rail2 + 0.64}] $rail2 $resets
+    set c [sampler_row $k $X down [expr {$rail2 - 0.64}] $rail2 $second_tail]
+    set rail3 [rail_under $c $latch_p]
+    sampler_row $k $X up [expr {$rail3 + 0.64}] $rail3 $latch_p
+    set sampler_rails [list $rail0 $rail1 $rail2 $rail3]
 
     # Net lines in metal4
     foreach {net x} $sampler_verticals {
         set ys $sampler_reach($k,$net)
-        if {$net eq "CLK"} { lappend ys [expr {$f - 1.2}] }
+        if {$net eq "CLK"} { lappend ys [expr {$rail3 - 1.2}] }
         m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
     }
 }
@@ -632,17 +643,19 @@ m3node [expr {$x3 + 4.9}] $track(B) [expr {$xstart + 3.2}] $track(B)
 # Buffer and sampler below each stage; the stub is the input gate line of both
 foreach k {0 1 2 3} {
     set X [set x$k]
-    m4node [expr {$X + $stubx}] $row(stub) [expr {$X + $stubx}] $stub_end
     buffer $k [expr {$X + $stubx - 4.6}]
-    sampler $k [expr {$X + $stubx - 5.3}]
+    sampler $k [expr {$X + $stubx - $sampler_input}]
+    m4node [expr {$X + $stubx}] $row(stub) [expr {$X + $stubx}] $sampler_pad
 }
 drivers $xleft [expr {$x0 + $stubx - 4.6}]
-lassign $sampler_rails rail0 rail1 rail2 rail3 lowest
+lassign $sampler_rails rail0 rail1 rail2 rail3
+array set vertical $sampler_verticals
+set tile [expr {$stubx - $sampler_input}]
 
 # STOP tree: the same path from its root to every sampler. The pair under
 # stages 3 and 2 joins lower, to make up for its shorter branch.
-set clock [expr {$stubx - 0.7}]
-set branch [expr {$lowest - 1.2}]
+set clock [expr {$tile + $vertical(CLK)}]
+set branch [expr {$rail3 - 1.2}]
 set low [expr {$branch - $pitch / 2.0}]
 set trunk [expr {$low - 1.0}]
 set left [expr {$xstart + $clock}]
@@ -655,7 +668,7 @@ m4 $left $branch $left $trunk $right $trunk $right $low
 
 # RAILS, WELLS AND TRACKS
 set outer [expr {$width + 1.2}]
-foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 n $rail2 p $rail3] {
+foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 p $rail1 n $rail2 n $rail3] {
     rail $kind -1.2 $outer $y
     set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
     lappend rails($supply) $y
@@ -670,13 +683,13 @@ foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [
 }
 rect nwell -1.5 [expr {$row(p) - 0.8}] [expr {$width + 1.5}] [expr {$row(vdd) + 0.5}]
 rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
-rect nwell -1.5 [expr {$rail2 - 0.6}] [expr {$width + 1.5}] [expr {$rail1 + 2.6}]
+rect nwell -1.5 [expr {$rail3 - 0.6}] [expr {$width + 1.5}] [expr {$rail2 + 2.6}]
 foreach name {vbn enb en vbp} {
     wire metal3 0.4 0 $row($name) $xright $row($name)
 }
 
 # Sampler references joined across the start cell's column
-m3 [expr {$x0 + $stubx - 6.2}] $ref_track [expr {$x2 + $stubx + 0.6}] $ref_track
+m3 [expr {$x0 + $tile - 0.6}] $ref_track [expr {$x2 + $tile + 6.2}] $ref_track
 
 # PORTS
 proc port {name layer x y} {
@@ -695,7 +708,7 @@ port CLK4 metal2 [expr {$xleft + 3.0}] -4.0
 port STOP metal4 $root $trunk
 port VREF metal3 [expr {$x0 - 0.5}] $ref_track
 foreach k {0 1 2 3} {
-    port F$k metal4 [expr {[set x$k] + $stubx - 4.2}] [lindex $sampler_reach($k,F) 0]
+    port F$k metal4 [expr {[set x$k] + $tile + $vertical(F)}] [lindex $sampler_reach($k,F) 0]
 }
 
 # OUTPUT

@@ -9,9 +9,9 @@ array set row {
     vss 0.24 vbn 0.24 mns 1.1 n 4.8 qline 5.1 enb 5.54 stub 7.4 p 11.8
     pdrain 12.1 en 14.06 pline 14.5 vbp 15.48 mps 15.8 vdd 22.6
 }
-# Node tracks at 1.2 um pitch: A carries the forward links, B and C the
+# Node tracks at 1.55 um pitch: A carries the forward links, B and C the
 # links that run back along the row.
-array set track {C 8.8 B 10.0 A 11.2}
+array set track {C 8.4 B 9.95 A 11.5}
 set stubx 4.42
 
 # PRIMITIVES

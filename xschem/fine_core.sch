@@ -59,22 +59,3 @@ C {devices/lab_pin.sym} 680 450 0 0 {name=l33 lab=F3}
 C {devices/lab_pin.sym} 600 370 0 0 {name=l34 lab=VDD}
 C {devices/lab_pin.sym} 600 530 0 0 {name=l35 lab=VSS}
 T {one sampler per node, same orientation, so every node sees the same input load} 700 -560 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 0 0 0 {name=Cwire0 value=2f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l36 lab=N0}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l37 lab=VSS}
-C {devices/capa.sym} 1220 0 0 0 {name=Cwire1 value=2f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1220 -30 0 0 {name=l38 lab=N1}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=l39 lab=VSS}
-C {devices/capa.sym} 1340 0 0 0 {name=Cwire2 value=2f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1340 -30 0 0 {name=l40 lab=N2}
-C {devices/lab_pin.sym} 1340 30 0 0 {name=l41 lab=VSS}
-C {devices/capa.sym} 1460 0 0 0 {name=Cwire3 value=2f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1460 -30 0 0 {name=l42 lab=N3}
-C {devices/lab_pin.sym} 1460 30 0 0 {name=l43 lab=VSS}
-C {devices/capa.sym} 1580 0 0 0 {name=Cwire4 value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1580 -30 0 0 {name=l44 lab=STOP}
-C {devices/lab_pin.sym} 1580 30 0 0 {name=l45 lab=VSS}
-C {devices/capa.sym} 1700 0 0 0 {name=Cwire5 value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1700 -30 0 0 {name=l46 lab=VREF}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=l47 lab=VSS}
-T {wire estimates: ring node to sampler, STOP and VREF across the four samplers} 1080 60 0 0 0.2 0.2 {}

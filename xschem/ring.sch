@@ -374,20 +374,3 @@ C {devices/lab_pin.sym} 1720 2330 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 2300 0 0 {name=l267 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 1720 2300 0 0 {name=l268 sig_type=std_logic lab=VSS}
 T {CLK4 inverter} 1620 2350 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 200 3320 0 0 0.4 0.4 {}
-C {devices/capa.sym} 200 3500 0 0 {name=CW0 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 200 3470 0 0 {name=l285 sig_type=std_logic lab=N0}
-C {devices/lab_pin.sym} 200 3530 0 0 {name=l286 sig_type=std_logic lab=VSS}
-T {node wire estimate} 120 3550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 3500 0 0 {name=CW1 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 500 3470 0 0 {name=l287 sig_type=std_logic lab=N1}
-C {devices/lab_pin.sym} 500 3530 0 0 {name=l288 sig_type=std_logic lab=VSS}
-T {node wire estimate} 420 3550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 3500 0 0 {name=CW2 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 800 3470 0 0 {name=l289 sig_type=std_logic lab=N2}
-C {devices/lab_pin.sym} 800 3530 0 0 {name=l290 sig_type=std_logic lab=VSS}
-T {node wire estimate} 720 3550 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1100 3500 0 0 {name=CW3 m=1 value=3f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 1100 3470 0 0 {name=l291 sig_type=std_logic lab=N3}
-C {devices/lab_pin.sym} 1100 3530 0 0 {name=l292 sig_type=std_logic lab=VSS}
-T {node wire estimate} 1020 3550 0 0 0.2 0.2 {}

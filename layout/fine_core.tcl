@@ -287,7 +287,7 @@ proc stage_dummy {k X} {
 }
 
 # START CELL AND EN INVERTER
-# X leaves on track B to the left and N3 arrives on track B from the right.
+# X leaves on track B to the left and N3 arrives on track C from the right.
 # EN reaches the NAND through metal4, so that no EN line runs in the band
 # beside a node.
 proc start_block {X} {
@@ -324,7 +324,7 @@ proc start_block {X} {
     lassign [gate MNA1 top] x yn
     lassign [gate MNL3 top] xl yl
     m2 $xl $yl $x $yn $x $yp
-    via2 $x $track(B)
+    via2 $x $track(C)
 
     # EN to the NAND
     lassign [gate MPA2 bottom] xg yp
@@ -627,8 +627,8 @@ stage_dummy L $xleft
 stage 0 $x0 6.16 5 2.9 B A
 start_block $xstart
 stage 1 $x1 4.605 6 2.51 A A
-stage 3 $x3 4.605 6 2.51 C B
-stage 2 $x2 4.605 6 2.51 A C
+stage 3 $x3 4.605 6 2.51 B C
+stage 2 $x2 4.605 6 2.51 A B
 stage_dummy R $xright
 
 # NODE TRACKS
@@ -637,8 +637,8 @@ m3node [expr {$xstart + 2.3}] $track(B) [expr {$x0 + 4.2}] $track(B)
 m3node [expr {$x0 + 4.9}] $track(A) [expr {$x1 + 4.2}] $track(A)
 m3node [expr {$x1 + 4.9}] $track(A) [expr {$x2 + 4.2}] $track(A)
 set reach [expr {$x1 + 4.2 - $x0 - 4.9}]
-m3node [expr {$x3 + 4.2}] $track(C) [expr {$x3 + 4.2 + $reach}] $track(C)
-m3node [expr {$x3 + 4.9}] $track(B) [expr {$xstart + 3.2}] $track(B)
+m3node [expr {$x3 + 4.2}] $track(B) [expr {$x3 + 4.2 + $reach}] $track(B)
+m3node [expr {$x3 + 4.9}] $track(C) [expr {$xstart + 3.2}] $track(C)
 
 # Buffer and sampler below each stage; the stub is the input gate line of both
 foreach k {0 1 2 3} {

@@ -632,12 +632,14 @@ stage 2 $x2 4.605 6 2.51 A B
 stage_dummy R $xright
 
 # NODE TRACKS
-# N2 spans one tile and runs on past its stage, to the length of the others.
+# N2 spans one tile and runs on past its stage. Its length is set from the
+# extracted node wiring, not from the other links, because N2 has the fewest
+# neighbours in the band.
 m3node [expr {$xstart + 2.3}] $track(B) [expr {$x0 + 4.2}] $track(B)
 m3node [expr {$x0 + 4.9}] $track(A) [expr {$x1 + 4.2}] $track(A)
 m3node [expr {$x1 + 4.9}] $track(A) [expr {$x2 + 4.2}] $track(A)
 set reach [expr {$x1 + 4.2 - $x0 - 4.9}]
-m3node [expr {$x3 + 4.2}] $track(B) [expr {$x3 + 4.2 + $reach}] $track(B)
+m3node [expr {$x3 + 4.2}] $track(B) [expr {$x3 + 7.7 + $reach}] $track(B)
 m3node [expr {$x3 + 4.9}] $track(C) [expr {$xstart + 3.2}] $track(C)
 
 # Buffer and sampler below each stage; the stub is the input gate line of both

@@ -3,6 +3,9 @@ ring: bias and fine_core started 300 ns after power-down release
 
 .param ten = 310n
 
+* Bias is not drawn, so its schematic comes in here.
+.include $ROOT/build/netlist/bias.spice
+
 * SUPPLY AND REFERENCE
 VSUP SUP 0 {vdd}
 RSUP SUP VDD 1

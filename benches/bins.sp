@@ -69,7 +69,7 @@ foreach boundary 1 2 3 4 5 6 7 8
   set lo = "$&bound"
   let bound = $centre_list[$boundary] + 100p
   set hi = "$&bound"
-  repeat 9
+  repeat 8
     let mid = ($lo + $hi) / 2
     let tend = mid + 2n
     alterparam tstop = $&mid

@@ -56,24 +56,24 @@ C {devices/lab_pin.sym} 1980 200 0 0 {name=l203 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l204 sig_type=std_logic lab=VDD}
 T {lvt pass half, keeps IREF below VDD at 1.62 V and -20 C} 1920 250 0 0 0.2 0.2 {}
 T {MIRROR} 200 320 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN0 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN0 W=1.1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l25 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l27 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {diode for IREF and the supply branch, L as the starving NMOS} 120 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {diode for IREF and the divider, L as the starving NMOS. W is the period knob: stage current is 6.8x the diode} 120 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN1 W=1.1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l29 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 500 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {VBP branch at the diode current, settles in time at ss, -20 C} 420 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP0 W=6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {VBP branch at the diode current, same W as MN0} 420 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP0 W=3.3 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l35 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {VBP diode, L as the starving PMOS} 720 550 0 0 0.2 0.2 {}
+T {VBP diode, L as the starving PMOS, 8.4x below the stage} 720 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CBN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -87,12 +87,45 @@ C {devices/lab_pin.sym} 1720 470 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 530 0 0 {name=l42 sig_type=std_logic lab=RS}
 C {devices/lab_pin.sym} 1680 500 0 0 {name=l43 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 1720 500 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {opens the supply branch in power-down} 1620 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 500 0 0 {name=RSUP L=145 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2000 470 0 0 {name=l45 sig_type=std_logic lab=RS}
-C {devices/lab_pin.sym} 2000 530 0 0 {name=l46 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 1980 500 0 0 {name=l47 sig_type=std_logic lab=VSS}
-T {supply-referenced half of the reference} 1920 550 0 0 0.2 0.2 {}
+T {opens the divider from VDD in power-down, VBN is held low} 1620 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 500 0 0 {name=RSUP1 L=32.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 470 0 0 {name=l300 sig_type=std_logic lab=RS}
+C {devices/lab_pin.sym} 2000 530 0 0 {name=l301 sig_type=std_logic lab=RS1}
+C {devices/lab_pin.sym} 1980 500 0 0 {name=l302 sig_type=std_logic lab=VSS}
+T {upper divider arm, unit 32.5 um} 1920 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2300 500 0 0 {name=RSUP2 L=32.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2300 470 0 0 {name=l303 sig_type=std_logic lab=RS1}
+C {devices/lab_pin.sym} 2300 530 0 0 {name=l304 sig_type=std_logic lab=RS2}
+C {devices/lab_pin.sym} 2280 500 0 0 {name=l305 sig_type=std_logic lab=VSS}
+T {upper divider arm, unit 32.5 um} 2220 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2600 500 0 0 {name=RSUP3 L=32.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2600 470 0 0 {name=l306 sig_type=std_logic lab=RS2}
+C {devices/lab_pin.sym} 2600 530 0 0 {name=l307 sig_type=std_logic lab=RS3}
+C {devices/lab_pin.sym} 2580 500 0 0 {name=l308 sig_type=std_logic lab=VSS}
+T {upper divider arm, unit 32.5 um} 2520 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2900 500 0 0 {name=RSUP4 L=32.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2900 470 0 0 {name=l309 sig_type=std_logic lab=RS3}
+C {devices/lab_pin.sym} 2900 530 0 0 {name=l310 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2880 500 0 0 {name=l311 sig_type=std_logic lab=VSS}
+T {upper divider arm, unit 32.5 um} 2820 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3200 500 0 0 {name=RDN1 L=32.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3200 470 0 0 {name=l320 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 3200 530 0 0 {name=l321 sig_type=std_logic lab=RD1}
+C {devices/lab_pin.sym} 3180 500 0 0 {name=l322 sig_type=std_logic lab=VSS}
+T {lower divider arm, unit 32.5 um} 3120 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3500 500 0 0 {name=RDN2 L=32.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3500 470 0 0 {name=l323 sig_type=std_logic lab=RD1}
+C {devices/lab_pin.sym} 3500 530 0 0 {name=l324 sig_type=std_logic lab=RD2}
+C {devices/lab_pin.sym} 3480 500 0 0 {name=l325 sig_type=std_logic lab=VSS}
+T {lower divider arm, unit 32.5 um} 3420 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 3800 500 0 0 {name=RDN3 L=32.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 3800 470 0 0 {name=l326 sig_type=std_logic lab=RD2}
+C {devices/lab_pin.sym} 3800 530 0 0 {name=l327 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3780 500 0 0 {name=l328 sig_type=std_logic lab=VSS}
+T {lower divider arm, unit 32.5 um} 3720 550 0 0 0.2 0.2 {}
+T {SUPPLY DIVIDER ON VBN
+Four units from VDD and three to VSS put the Thevenin source near VBN at 1.8 V, so the poly corner
+scales only the supply slope of the diode current and the slope reaches the diode through the unit ratio.} 2000 380 0 0 0.25 0.25 {}
 T {START CHARGE DUMMIES} 200 620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MPE1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l48 sig_type=std_logic lab=VDD}

@@ -56,24 +56,24 @@ C {devices/lab_pin.sym} 1980 200 0 0 {name=l203 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l204 sig_type=std_logic lab=VDD}
 T {lvt pass half, keeps IREF below VDD at 1.62 V and -20 C} 1920 250 0 0 0.2 0.2 {}
 T {MIRROR} 200 320 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN0 W=1.1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN0 W=1.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l25 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l27 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l28 sig_type=std_logic lab=VSS}
-T {diode for IREF and the divider, L as the starving NMOS. W is the period knob: stage current is 6.8x the diode} 120 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN1 W=1.1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {diode for IREF and the divider, L as the starving NMOS. W is the period knob, 6.3x below the starving NMOS} 120 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN1 W=2.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l29 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 500 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {VBP branch at the diode current, same W as MN0} 420 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP0 W=3.3 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {twice the diode current, so VBP settles by EN at 1.62 V and -20 C} 420 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP0 W=6.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l35 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {VBP diode, L as the starving PMOS, 8.4x below the stage} 720 550 0 0 0.2 0.2 {}
+T {VBP diode, L as the starving PMOS, twice MN0 over MN1 keeps the PMOS stage current} 720 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CBN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l38 sig_type=std_logic lab=VSS}

@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 820 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l35 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {VBP diode, L as the starving PMOS, twice MN0 over MN1 keeps the PMOS stage current} 720 550 0 0 0.2 0.2 {}
+T {VBP diode, L as the starving PMOS, 4.2x below the stage} 720 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CBN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l38 sig_type=std_logic lab=VSS}
@@ -123,9 +123,9 @@ C {devices/lab_pin.sym} 3800 470 0 0 {name=l326 sig_type=std_logic lab=RD2}
 C {devices/lab_pin.sym} 3800 530 0 0 {name=l327 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3780 500 0 0 {name=l328 sig_type=std_logic lab=VSS}
 T {lower divider arm, unit 32.5 um} 3720 550 0 0 0.2 0.2 {}
-T {SUPPLY DIVIDER ON VBN
-Four units from VDD and three to VSS put the Thevenin source near VBN at 1.8 V, so the poly corner
-scales only the supply slope of the diode current and the slope reaches the diode through the unit ratio.} 2000 380 0 0 0.25 0.25 {}
+T {SUPPLY DIVIDER} 2000 320 0 0 0.4 0.4 {}
+T {four units from VDD and three to VSS put the Thevenin source near VBN at 1.8 V,
+so the poly corner moves only the supply slope of the diode current} 2000 380 0 0 0.2 0.2 {}
 T {START CHARGE DUMMIES} 200 620 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MPE1 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 770 0 0 {name=l48 sig_type=std_logic lab=VDD}

@@ -39,6 +39,16 @@ xbias iref pd en vbn vbp vref vdd_bias 0 bias
 xcore en stop vbn vbp vref f0 f1 f2 f3 clk0 clk4 vdd_core 0 fine_core
 xlogic pd clk0 clk4 stop f3 f2 f1 f0 sclk sload sdo vdd_logic 0 chrono_logic
 
+* RESOLVED SAMPLER LATCHES
+* STOP is high in power-down, so every StrongARM holds a decision. Its latch also has a balanced
+* DC solution that draws about 35 uA and that a noiseless transient never leaves; the operating
+* point found that solution for one sampler under some runs. The nodesets steer it to a resolved
+* latch, as noise would within nanoseconds, and are released before the transient.
+.nodeset v(xcore.xsample0.op)={vdd} v(xcore.xsample0.on)=0
+.nodeset v(xcore.xsample1.op)={vdd} v(xcore.xsample1.on)=0
+.nodeset v(xcore.xsample2.op)={vdd} v(xcore.xsample2.on)=0
+.nodeset v(xcore.xsample3.op)={vdd} v(xcore.xsample3.on)=0
+
 .save i(vsupply) i(vaqc) i(vbias) i(vcore) i(vlogic)
 
 .control

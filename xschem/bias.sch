@@ -25,12 +25,12 @@ C {devices/lab_pin.sym} 520 230 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l7 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 520 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {PD inverter} 420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MPARK W=1 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 200 0 0 {name=MPARK W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l11 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {parks IREF at VDD} 720 250 0 0 0.2 0.2 {}
+T {parks IREF at VDD, wide so IREF sits within 20 mV of VDD at ff, 85 C} 720 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MNIN W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 170 0 0 {name=l13 sig_type=std_logic lab=IREF}
 C {devices/lab_pin.sym} 1120 230 0 0 {name=l14 sig_type=std_logic lab=VBN}
@@ -49,12 +49,18 @@ C {devices/lab_pin.sym} 1720 230 0 0 {name=l22 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1680 200 0 0 {name=l23 sig_type=std_logic lab=PDB}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {holds VBP high in power-down} 1620 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=MPIN W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 200 0 0 {name=MPIN W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2020 170 0 0 {name=l201 sig_type=std_logic lab=IREF}
-C {devices/lab_pin.sym} 2020 230 0 0 {name=l202 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2020 230 0 0 {name=l202 sig_type=std_logic lab=IM}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l203 sig_type=std_logic lab=PD}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l204 sig_type=std_logic lab=VDD}
 T {lvt pass half, keeps IREF below VDD at 1.62 V and -20 C} 1920 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 200 0 0 {name=MPIN2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 2320 170 0 0 {name=l205 sig_type=std_logic lab=IM}
+C {devices/lab_pin.sym} 2320 230 0 0 {name=l206 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 2280 200 0 0 {name=l207 sig_type=std_logic lab=PD}
+C {devices/lab_pin.sym} 2320 200 0 0 {name=l208 sig_type=std_logic lab=VDD}
+T {stacked pass half, cuts the leak from the parked IREF into VBN at ff, 85 C} 2220 250 0 0 0.2 0.2 {}
 T {MIRROR} 200 320 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 500 0 0 {name=MN0 W=1.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l25 sig_type=std_logic lab=VBN}

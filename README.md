@@ -15,7 +15,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 | Block | Source | Content |
 |---|---|---|
 | aqc | xschem/aqc.sch | active-quench front end: reset NMOS, threshold inverter, NMOS and PMOS quench |
-| bias | xschem/bias.sch | mirror from IREF with power-down, start-charge dummies on VBN and VBP, VREF divider |
+| bias | xschem/bias.sch | mirror from IREF with power-down, supply divider on the VBN diode, start-charge dummies on VBN and VBP, VREF divider |
 | fine_core | xschem/fine_core.sch | ring (xschem/ring.sch), four StrongARM samplers with SR latches (xschem/sampler.sch) |
 | logic | rtl/ | LFSR behind a clock gate, stop synchronisers, W, OVF, read-out register |
 | channel | spice/channel.spice | the four blocks; the logic is either RTL through d_cosim (spice/logic_cosim.spice) or the synthesised netlist on kit cells |
@@ -53,7 +53,7 @@ The whole check, which is also what CI runs through `.ci/run`:
 
     make check
 
-The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. The design notes in doc/notes record each design failure met so far, with its cause and fix.
+The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, and writes doc/crossings.md. The design notes in doc/notes record each design failure met so far, with its cause and fix.
 
 `make check` builds the netlists and the logic, runs the pytest tests, then `signoff run` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 

@@ -74,7 +74,8 @@ now, or says plainly that none does yet.
      - serious
      - The power-down fault removes the IREF park switch, so the mirror
        conducts in PD.
-     - Not built yet (pending fault).
+     - Planted fault no_iref_park on row powerdown_current. A run of the
+       patched bias read 12.94 uA at fast against the 5 uA limit.
    * - R7
      - EN falling as N3 rises cuts N0's rise, and the runt can advance part of
        L. If it also sets S0, HIT is high on a corrupted count.

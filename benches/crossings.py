@@ -43,14 +43,14 @@ class Block:
 BLOCKS = (
     Block("aqc_tb", "aqc (bench aqc_tb)",
           ("arm_ns", "stop_delay_ns", "stop_after_rec", "in_quenched_v", "trip_v", "pd_leak_ua"),
-          "STOP must be released by REC in both frames (stop_after_rec = 1)"),
+          "REC releases STOP in both frames (stop_after_rec = 1)"),
     Block("sampler_tb", "sampler (bench sampler_tb)",
           ("offset_mv", "hyst_mv", "decision_ps", "tau_ps", "kick_in_mv"),
-          "every figure must come out of its search or measurement"),
+          "every figure comes out of its search or measurement"),
     Block("ring", "bias and ring (bench ring)",
           ("period_ns", "lsb_ps", "range_us", "period_error_pct", "vref_error_mv"),
-          f"period between {PERIOD_MIN_NS:.3f} and {PERIOD_MAX_NS:.3f} ns (3% margin on lsb and range), "
-          "VREF within 15 mV of VDD/2 at EN"),
+          f"the period lies between {PERIOD_MIN_NS:.3f} and {PERIOD_MAX_NS:.3f} ns (3% margin on lsb and range) "
+          "and VREF is within 15 mV of VDD/2 at EN"),
 )
 
 

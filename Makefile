@@ -76,6 +76,6 @@ layout-png: build/layout/fine_core.gds layout/png.py
 CROSSINGS := ss_cold_rc_low_1v62,ss_cold_rc_low_1v98,ff_hot_rc_high_1v62,ff_hot_rc_high_1v98,tt_rc_high,tt_rc_low,ss_hot_1v62,ss_hot_1v98,ff_cold_1v62,ff_cold_1v98
 
 .PHONY: crossings
-crossings: netlists build/netlist/sampler.spice
+crossings: all build/netlist/sampler.spice
 	signoff sim benches/crossings.toml aqc_tb sampler_tb ring --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
 	python3 benches/crossings.py build/signoff/crossings doc/crossings.md

@@ -58,6 +58,7 @@ set centre_list = ( $&centres )
 set sampler_list = ( 0 1 2 3 0 1 2 3 )
 
 * BISECTION OF EACH FLIP
+* Inner nets are named in full, one branch a sampler, so that the extracted core's names can stand in.
 * F is read at the end of each run, so the run lasts well past a slow decision.
 * Bounds live in variables because every run starts a new plot.
 set after_list = ( 1 0 1 0 0 1 0 1 )
@@ -77,8 +78,22 @@ foreach boundary 1 2 3 4 5 6 7 8
     tran 1p $&tend 0 5p
     rusage time
     let mid = ($lo + $hi) / 2
-    let op = v(xcore.xsample{$sampler}.op)
-    let on = v(xcore.xsample{$sampler}.on)
+    if $sampler = 0
+      let op = v(xcore.xsample0.op)
+      let on = v(xcore.xsample0.on)
+    end
+    if $sampler = 1
+      let op = v(xcore.xsample1.op)
+      let on = v(xcore.xsample1.on)
+    end
+    if $sampler = 2
+      let op = v(xcore.xsample2.op)
+      let on = v(xcore.xsample2.on)
+    end
+    if $sampler = 3
+      let op = v(xcore.xsample3.op)
+      let on = v(xcore.xsample3.on)
+    end
     let high = (op + on + abs(op - on)) / 2
     meas tran pin when v(stop)=vhalf rise=1
     meas tran decided when high=vhalf rise=1 from=$&pin

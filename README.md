@@ -16,7 +16,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 |---|---|---|
 | aqc | xschem/aqc.sch | active-quench front end: reset NMOS, threshold inverter, NMOS and PMOS quench |
 | bias | xschem/bias.sch | mirror from IREF with power-down, supply divider on the VBN diode, start-charge dummies on VBN and VBP, VREF divider |
-| fine_core | xschem/fine_core.sch | ring (xschem/ring.sch), four StrongARM samplers with SR latches (xschem/sampler.sch) |
+| fine_core | xschem/fine_core.sch, layout/fine_core.tcl | ring (xschem/ring.sch), node buffers, four double-tail samplers with NOR latches (xschem/sampler.sch); drawn in Magic and simulated extracted |
 | logic | rtl/ | LFSR behind a clock gate, stop synchronisers, W, OVF, read-out register |
 | channel | spice/channel.spice | the four blocks; the logic is either RTL through d_cosim (spice/logic_cosim.spice) or the synthesised netlist on kit cells |
 
@@ -43,7 +43,7 @@ The ring period over the twelve process, supply and temperature combinations of 
 
 ## Using it
 
-The tools come with the machine image: ngspice 45 with d_cosim, xschem, Yosys with read_slang, Verilator, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python needs pytest and NumPy.
+The tools come with the machine image: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Verilator, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python needs pytest and NumPy.
 
 One conversion at typical, decoded from the shifted-out frame (the figures `code`, `period` and `phase` are the decoded frame, `error_lsb` its error against the measured stop time):
 
@@ -53,7 +53,7 @@ The whole check, which is also what CI runs through `.ci/run`:
 
     make check
 
-The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, and writes doc/crossings.md. The design notes in doc/notes record each design failure met so far, with its cause and fix.
+`make layout` draws fine_core into build/layout/fine_core.gds from layout/fine_core.tcl, which places the kit's device generators and wires them, and `make layout-png` renders doc/layout.png. The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, and writes doc/crossings.md. The design notes in doc/notes record each design failure met so far, with its cause and fix.
 
 `make check` builds the netlists and the logic, runs the pytest tests, then `signoff run` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
@@ -71,6 +71,15 @@ The block benches of aqc and the sampler run by hand with `make blocks`, at tt, 
 
 `chrono/decoder.py` turns a frame into the period k, the phase and the code 8k + phase, corrects bubbles in the fine code, and rejects a frame of the wrong length, without its marker or with a parity error.
 
+The count c is the LFSR's index, plus 511 with OVF. For a stop in period k and phase p:
+
+| F[3] | Phases | Period |
+|---|---|---|
+| 0 | 3 to 6 | k = c - 2 |
+| 1 | 7, 0, 1, 2 | m = c if c and W have equal parity, else c - 1, and k = m - 1 - [p >= 4] |
+
+S0 and S4 may then sample anywhere from 1 bin before to 3 bins after the N0 edge that clocks them. Bench aperture measures where they do on the kit's flop.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -82,5 +91,6 @@ The block benches of aqc and the sampler run by hand with `make blocks`, at tt, 
 | chrono/ | decoder, reference model of the logic, waveform measurements |
 | flow/ | synthesis script and the converter of the netlist to SPICE |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests and the planted decoder fault |
-| doc/ | design review, design notes |
+| tests/ | pytest tests and the planted faults |
+| layout/ | Magic script of fine_core and its plot |
+| doc/ | design review, design notes, crossings report, layout plot |

@@ -441,34 +441,109 @@ proc drivers {X bufferX} {
 }
 
 # SAMPLER TILE
-# Rows of devices, each with a channel of metal3 tracks on its open side.
-# Columns take the near tracks and gates the far ones, so that no column
-# line runs beside a gate via; a net used both ways gets two tracks, which
-# its metal4 line joins. IN has no track: the node stub lands on the input
-# gate's own via beside the device.
-set sampler_verticals {DIN 0.3 ON 1.0 CLK 1.7 CLKB 2.4 TAIL 3.1 F 3.8 FB 4.5 OP 5.2 DIP 5.9}
+# The tile is mirror-symmetric about x = 2.8 for the differential half: each
+# of DIN/DIP, ON/OP and F/FB has its metal4 line at the same distance from
+# the centre, and STOP, CLKB and TAIL take the three middle lines, so that
+# F and FB stand between them and the latch nodes. Every row has a channel
+# of metal3 levels on its open side; columns take the near levels and gates
+# the far ones, so that no column line runs beside a gate via. A net and its
+# mirror share one level where their spans allow it. IN has no track: the
+# node stub lands on the input gate's own via beside the device.
+set sampler_verticals {DIN -0.2 ON 0.55 F 1.3 CLKB 2.05 CLK 2.8 TAIL 3.55 FB 4.3 OP 5.05 DIP 5.8}
 set sampler_input 5.9
+set sampler_mirror {DIN DIP DIP DIN ON OP OP ON F FB FB F SF SB SB SF}
+set sampler_clocks {CLK CLKB TAIL LT}
 
-proc row_tracks {devices} {
-    set tracks {}
+# Span of every track of a row, in tile coordinates
+proc row_spans {devices} {
+    global sampler_verticals sampler_clocks
+    array set vertical $sampler_verticals
+    set spans {}
     foreach group {columns gates} {
+        set order {}
         foreach spec $devices {
             lassign $spec name type w l x col0 col1 gate
-            set nets [expr {$group eq "columns" ? [list $col0 $col1] : [list $gate]}]
-            foreach net $nets {
+            if {$group eq "columns"} {
+                set pins [list $col0 [expr {$x - 0.22}] $col1 [expr {$x + 0.22}]]
+            } else {
+                set pins [list $gate $x]
+            }
+            foreach {net px} $pins {
                 if {$net in {VDD VSS IN}} continue
-                if {[lsearch -exact $tracks "$group $net"] < 0} { lappend tracks "$group $net" }
+                set entry "$group $net"
+                if {![dict exists $spans $entry]} { lappend order $entry }
+                dict lappend spans $entry $px
             }
         }
+        # Clock-driven columns sit nearest the devices, away from the gate levels
+        if {$group eq "columns"} {
+            set first {}
+            set rest {}
+            foreach entry $order {
+                if {[lindex $entry 1] in $sampler_clocks} { lappend first $entry } else { lappend rest $entry }
+            }
+            set order [concat $first $rest]
+        }
+        foreach entry $order {
+            set net [lindex $entry 1]
+            set xs [dict get $spans $entry]
+            if {[info exists vertical($net)]} { lappend xs $vertical($net) }
+            if {$net eq "REF"} { set xs {-1.0 7.0} }
+            lappend result $entry [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
     }
-    return $tracks
+    return $result
 }
 
-# Rail height for an upward row whose farthest track sits one pitch below y
+proc spans_clear {a b} {
+    return [expr {[lindex $a 0] - [lindex $b 1] >= 0.85 || [lindex $b 0] - [lindex $a 1] >= 0.85}]
+}
+
+# Level of every track: mirror pairs share a level where they can
+proc row_levels {devices} {
+    global sampler_mirror
+    array set mirror $sampler_mirror
+    set spans [row_spans $devices]
+    set levels {}
+    set used {}
+    set base 0
+    set group columns
+    foreach {entry span} $spans {
+        lassign $entry kind net
+        if {$kind ne $group} {
+            set group $kind
+            set base [llength $used]
+        }
+        if {[dict exists $levels $entry]} continue
+        set members [list $entry]
+        set partner "$kind [expr {[info exists mirror($net)] ? $mirror($net) : {}}]"
+        if {[dict exists $spans $partner] && ![dict exists $levels $partner]
+                && [spans_clear $span [dict get $spans $partner]]} {
+            lappend members $partner
+        }
+        for {set level $base} {1} {incr level} {
+            set fits 1
+            foreach other [expr {$level < [llength $used] ? [lindex $used $level] : {}}] {
+                foreach member $members {
+                    if {![spans_clear [dict get $spans $member] [dict get $spans $other]]} { set fits 0 }
+                }
+            }
+            if {$fits} break
+        }
+        while {[llength $used] <= $level} { lappend used {} }
+        foreach member $members {
+            dict set levels $member $level
+            lset used $level [concat [lindex $used $level] [list $member]]
+        }
+    }
+    return [list $levels [llength $used]]
+}
+
+# Rail height for an upward row whose farthest level sits one pitch below y
 proc rail_under {y devices} {
     set widest 0
     foreach spec $devices { set widest [expr {max($widest, [lindex $spec 2])}] }
-    set count [llength [row_tracks $devices]]
+    set count [lindex [row_levels $devices] 1]
     return [expr {$y - 0.8 - 0.8 * ($count - 1) - 0.9 - $widest - 0.64}]
 }
 
@@ -488,13 +563,11 @@ proc sampler_row {k X side edge rail devices} {
         device $name$k $type $w $l 1 [expr {$X + $x}] $y $pads
     }
 
-    set tracks [row_tracks $devices]
+    lassign [row_levels $devices] levels count
     set first [expr {$edge + $sign * ($widest + 0.9)}]
     set height {}
-    set i 0
-    foreach entry $tracks {
-        dict set height $entry [expr {$first + $sign * 0.8 * $i}]
-        incr i
+    dict for {entry level} $levels {
+        dict set height $entry [expr {$first + $sign * 0.8 * $level}]
     }
 
     # Terminals
@@ -534,9 +607,8 @@ proc sampler_row {k X side edge rail devices} {
     }
 
     # Tracks and their metal4 taps
-    foreach entry $tracks {
+    dict for {entry ty} $height {
         set net [lindex $entry 1]
-        set ty [dict get $height $entry]
         set xs [dict get $reach $entry]
         if {[info exists vertical($net)]} {
             set vx [expr {$X + $vertical($net)}]
@@ -551,7 +623,7 @@ proc sampler_row {k X side edge rail devices} {
         }
         m3 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty
     }
-    return [expr {$first + $sign * 0.8 * ([llength $tracks] - 1)}]
+    return [expr {$first + $sign * 0.8 * ($count - 1)}]
 }
 
 # First stage at the top, under the stub; the output latch at the bottom.
@@ -559,9 +631,9 @@ proc sampler {k X} {
     global sampler_verticals sampler_reach sampler_rails
     array unset sampler_reach $k,*
     set first_stage {
-        {MINP nfet_01v8_lvt 1 0.15 5.2 TAIL DIP IN}
-        {MTAIL nfet_01v8 2 0.15 2.8 TAIL VSS CLK}
         {MINN nfet_01v8_lvt 1 0.15 0.4 DIN TAIL REF}
+        {MTAIL nfet_01v8 2 0.15 2.8 TAIL VSS CLK}
+        {MINP nfet_01v8_lvt 1 0.15 5.2 TAIL DIP IN}
     }
     set second_stage {
         {MXN nfet_01v8 1 0.15 0.4 ON VSS DIN}
@@ -570,16 +642,16 @@ proc sampler {k X} {
         {MXP nfet_01v8 1 0.15 5.2 VSS OP DIP}
     }
     set latch_n {
-        {MCKN nfet_01v8 0.5 0.15 0.4 CLKB VSS CLK}
-        {MFN1 nfet_01v8 0.42 0.15 1.6 F VSS ON}
-        {MFN2 nfet_01v8 0.42 0.15 2.8 VSS F FB}
-        {MBN1 nfet_01v8 0.42 0.15 4.0 FB VSS OP}
-        {MBN2 nfet_01v8 0.42 0.15 5.2 VSS FB F}
+        {MFN1 nfet_01v8 0.42 0.15 0.4 F VSS ON}
+        {MFN2 nfet_01v8 0.42 0.15 1.6 VSS F FB}
+        {MCKN nfet_01v8 0.5 0.15 2.8 CLKB VSS CLK}
+        {MBN2 nfet_01v8 0.42 0.15 4.0 FB VSS F}
+        {MBN1 nfet_01v8 0.42 0.15 5.2 VSS FB OP}
     }
     set resets {
         {MRDN pfet_01v8 0.42 0.15 0.4 DIN VDD CLK}
-        {MPRE pfet_01v8 0.42 0.15 2.0 TAIL VDD CLK}
-        {MCKP pfet_01v8 1 0.15 3.6 CLKB VDD CLK}
+        {MCKP pfet_01v8 1 0.15 2.0 CLKB VDD CLK}
+        {MPRE pfet_01v8 0.42 0.15 3.6 VDD TAIL CLK}
         {MRDP pfet_01v8 0.42 0.15 5.2 VDD DIP CLK}
     }
     set second_tail {
@@ -589,8 +661,8 @@ proc sampler {k X} {
     }
     set latch_p {
         {MFP1 pfet_01v8 1 0.15 0.4 VDD SF ON}
-        {MFP2 pfet_01v8 1 0.15 2.0 SF F FB}
-        {MBP2 pfet_01v8 1 0.15 3.6 FB SB F}
+        {MFP2 pfet_01v8 1 0.15 1.6 SF F FB}
+        {MBP2 pfet_01v8 1 0.15 4.0 FB SB F}
         {MBP1 pfet_01v8 1 0.15 5.2 SB VDD OP}
     }
 

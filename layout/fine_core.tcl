@@ -443,13 +443,14 @@ proc drivers {X bufferX} {
 # SAMPLER TILE
 # The tile is mirror-symmetric about x = 2.8 for the differential half: each
 # of DIN/DIP, ON/OP and F/FB has its metal4 line at the same distance from
-# the centre, and STOP, CLKB and TAIL take the three middle lines, so that
-# F and FB stand between them and the latch nodes. Every row has a channel
+# the centre. STOP takes the centre line, and CLKB and TAIL each run on a
+# mirrored pair of lines, TAIL only in the rows above the latch nodes and
+# F and FB only in the latch rows below. Every row has a channel
 # of metal3 levels on its open side; columns take the near levels and gates
 # the far ones, so that no column line runs beside a gate via. A net and its
 # mirror share one level where their spans allow it. IN has no track: the
 # node stub lands on the input gate's own via beside the device.
-set sampler_verticals {DIN -0.2 ON 0.55 F 1.3 CLKB 2.05 CLK 2.8 TAIL 3.55 FB 4.3 OP 5.05 DIP 5.8}
+set sampler_verticals {DIN -0.2 ON 0.55 F 1.3 TAIL {1.3 4.3} CLKB {2.05 3.55} CLK 2.8 FB 4.3 OP 5.05 DIP 5.8}
 set sampler_input 5.9
 set sampler_mirror {DIN DIP DIP DIN ON OP OP ON F FB FB F SF SB SB SF}
 set sampler_clocks {CLK CLKB TAIL LT}
@@ -487,7 +488,7 @@ proc row_spans {devices} {
         foreach entry $order {
             set net [lindex $entry 1]
             set xs [dict get $spans $entry]
-            if {[info exists vertical($net)]} { lappend xs $vertical($net) }
+            if {[info exists vertical($net)]} { lappend xs {*}$vertical($net) }
             if {$net eq "REF"} { set xs {-1.0 7.0} }
             lappend result $entry [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
@@ -611,9 +612,10 @@ proc sampler_row {k X side edge rail devices} {
         set net [lindex $entry 1]
         set xs [dict get $reach $entry]
         if {[info exists vertical($net)]} {
-            set vx [expr {$X + $vertical($net)}]
-            lappend xs $vx
-            via3 $vx $ty
+            foreach vx $vertical($net) {
+                lappend xs [expr {$X + $vx}]
+                via3 [expr {$X + $vx}] $ty
+            }
             global sampler_reach
             lappend sampler_reach($k,$net) $ty
         }
@@ -626,7 +628,8 @@ proc sampler_row {k X side edge rail devices} {
     return [expr {$first + $sign * 0.8 * ($count - 1)}]
 }
 
-# First stage at the top, under the stub; the output latch at the bottom.
+# First stage at the top, under the stub, then its resets and the second
+# stage around it; the output latch at the bottom.
 proc sampler {k X} {
     global sampler_verticals sampler_reach sampler_rails
     array unset sampler_reach $k,*
@@ -634,6 +637,17 @@ proc sampler {k X} {
         {MINN nfet_01v8_lvt 1 0.15 0.4 DIN TAIL REF}
         {MTAIL nfet_01v8 2 0.15 2.8 TAIL VSS CLK}
         {MINP nfet_01v8_lvt 1 0.15 5.2 TAIL DIP IN}
+    }
+    set resets {
+        {MRDN pfet_01v8 0.42 0.15 0.4 DIN VDD CLK}
+        {MCKP pfet_01v8 1 0.15 2.0 CLKB VDD CLK}
+        {MPRE pfet_01v8 0.42 0.15 3.6 VDD TAIL CLK}
+        {MRDP pfet_01v8 0.42 0.15 5.2 VDD DIP CLK}
+    }
+    set second_tail {
+        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
+        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
+        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
     }
     set second_stage {
         {MXN nfet_01v8 1 0.15 0.4 ON VSS DIN}
@@ -648,17 +662,6 @@ proc sampler {k X} {
         {MBN2 nfet_01v8 0.42 0.15 4.0 FB VSS F}
         {MBN1 nfet_01v8 0.42 0.15 5.2 VSS FB OP}
     }
-    set resets {
-        {MRDN pfet_01v8 0.42 0.15 0.4 DIN VDD CLK}
-        {MCKP pfet_01v8 1 0.15 2.0 CLKB VDD CLK}
-        {MPRE pfet_01v8 0.42 0.15 3.6 VDD TAIL CLK}
-        {MRDP pfet_01v8 0.42 0.15 5.2 VDD DIP CLK}
-    }
-    set second_tail {
-        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
-        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
-        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
-    }
     set latch_p {
         {MFP1 pfet_01v8 1 0.15 0.4 VDD SF ON}
         {MFP2 pfet_01v8 1 0.15 1.6 SF F FB}
@@ -668,21 +671,23 @@ proc sampler {k X} {
 
     set rail0 -10.4
     set a [sampler_row $k $X down [expr {$rail0 - 0.64}] $rail0 $first_stage]
-    set rail1 [rail_under $a $second_stage]
-    sampler_row $k $X up [expr {$rail1 + 0.64}] $rail1 $second_stage
-    set b [sampler_row $k $X down [expr {$rail1 - 0.64}] $rail1 $latch_n]
-    set rail2 [rail_under $b $resets]
-    sampler_row $k $X up [expr {$rail2 + 0.64}] $rail2 $resets
-    set c [sampler_row $k $X down [expr {$rail2 - 0.64}] $rail2 $second_tail]
+    set rail1 [rail_under $a $resets]
+    sampler_row $k $X up [expr {$rail1 + 0.64}] $rail1 $resets
+    set b [sampler_row $k $X down [expr {$rail1 - 0.64}] $rail1 $second_tail]
+    set rail2 [rail_under $b $second_stage]
+    sampler_row $k $X up [expr {$rail2 + 0.64}] $rail2 $second_stage
+    set c [sampler_row $k $X down [expr {$rail2 - 0.64}] $rail2 $latch_n]
     set rail3 [rail_under $c $latch_p]
     sampler_row $k $X up [expr {$rail3 + 0.64}] $rail3 $latch_p
     set sampler_rails [list $rail0 $rail1 $rail2 $rail3]
 
     # Net lines in metal4
-    foreach {net x} $sampler_verticals {
+    foreach {net xs} $sampler_verticals {
         set ys $sampler_reach($k,$net)
         if {$net eq "CLK"} { lappend ys [expr {$rail3 - 1.2}] }
-        m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
+        foreach x $xs {
+            m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
+        }
     }
 }
 
@@ -742,7 +747,7 @@ m4 $left $branch $left $trunk $right $trunk $right $low
 
 # RAILS, WELLS AND TRACKS
 set outer [expr {$width + 1.2}]
-foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 p $rail1 n $rail2 n $rail3] {
+foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 p $rail2 n $rail3] {
     rail $kind -1.2 $outer $y
     set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
     lappend rails($supply) $y
@@ -757,7 +762,8 @@ foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [
 }
 rect nwell -1.5 [expr {$row(p) - 0.8}] [expr {$width + 1.5}] [expr {$row(vdd) + 0.5}]
 rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
-rect nwell -1.5 [expr {$rail3 - 0.6}] [expr {$width + 1.5}] [expr {$rail2 + 2.6}]
+rect nwell -1.5 [expr {$rail1 - 4.64}] [expr {$width + 1.5}] [expr {$rail1 + 2.64}]
+rect nwell -1.5 [expr {$rail3 - 0.6}] [expr {$width + 1.5}] [expr {$rail3 + 2.64}]
 foreach name {vbn enb en vbp} {
     wire metal3 0.4 0 $row($name) $xright $row($name)
 }

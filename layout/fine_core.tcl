@@ -441,23 +441,25 @@ proc drivers {X bufferX} {
 }
 
 # SAMPLER TILE
-# The tile is mirror-symmetric about x = 2.8 for the differential half: each
-# of DIN/DIP, ON/OP and F/FB has its metal4 line at the same distance from
-# the centre. STOP takes the centre line, and CLKB and TAIL each run on a
-# mirrored pair of lines, TAIL only in the rows above the latch nodes and
-# F and FB only in the latch rows below. Every row has a channel
-# of metal3 levels on its open side; columns take the near levels and gates
-# the far ones, so that no column line runs beside a gate via. A net and its
-# mirror share one level where their spans allow it. IN has no track: the
-# node stub lands on the input gate's own via beside the device.
-set sampler_verticals {DIN -0.2 ON 0.55 F 1.3 TAIL {1.3 4.3} CLKB {2.05 3.55} CLK 2.8 FB 4.3 OP 5.05 DIP 5.8}
+# The tile is mirror-symmetric about x = 2.8 for the differential half. The
+# rows run from the first stage and its resets, through the second stage, to
+# the latches, so that DIN and DIP end where ON and OP begin and the two
+# pairs share one metal4 line each side. STOP takes the centre line. TAIL
+# above and CLKB below run on a mirrored pair of lines beside it, so that
+# they load both halves alike. Every row has a channel of metal3 levels on
+# its open side; columns take the near levels and gates the far ones, so
+# that no column line runs beside a gate via. A net and its mirror share a
+# level where their spans allow it. IN has no track: the node stub lands on
+# the input gate's own via beside the device.
+set sampler_verticals {DIN 0.55 ON 0.55 F 1.3 TAIL {2.05 3.55} CLKB {2.05 3.55} CLK 2.8 FB 4.3 OP 5.05 DIP 5.05}
 set sampler_input 5.9
 set sampler_mirror {DIN DIP DIP DIN ON OP OP ON F FB FB F SF SB SB SF}
 set sampler_clocks {CLK CLKB TAIL LT}
+set sampler_last {DIN DIP}
 
 # Span of every track of a row, in tile coordinates
 proc row_spans {devices} {
-    global sampler_verticals sampler_clocks
+    global sampler_verticals sampler_clocks sampler_last
     array set vertical $sampler_verticals
     set spans {}
     foreach group {columns gates} {
@@ -476,15 +478,23 @@ proc row_spans {devices} {
                 dict lappend spans $entry $px
             }
         }
-        # Clock-driven columns sit nearest the devices, away from the gate levels
-        if {$group eq "columns"} {
-            set first {}
-            set rest {}
-            foreach entry $order {
-                if {[lindex $entry 1] in $sampler_clocks} { lappend first $entry } else { lappend rest $entry }
+        # Clock-driven columns sit nearest the devices, away from the gate
+        # levels; DIN and DIP gates sit farthest, where their line ends above
+        # the line of ON and OP.
+        set first {}
+        set middle {}
+        set last {}
+        foreach entry $order {
+            set net [lindex $entry 1]
+            if {$group eq "columns" && $net in $sampler_clocks} {
+                lappend first $entry
+            } elseif {$group eq "gates" && $net in $sampler_last} {
+                lappend last $entry
+            } else {
+                lappend middle $entry
             }
-            set order [concat $first $rest]
         }
+        set order [concat $first $middle $last]
         foreach entry $order {
             set net [lindex $entry 1]
             set xs [dict get $spans $entry]
@@ -628,10 +638,9 @@ proc sampler_row {k X side edge rail devices} {
     return [expr {$first + $sign * 0.8 * ($count - 1)}]
 }
 
-# First stage at the top, under the stub, then its resets and the second
-# stage around it; the output latch at the bottom.
+# First stage at the top, under the stub; the output latch at the bottom.
 proc sampler {k X} {
-    global sampler_verticals sampler_reach sampler_rails
+    global sampler_verticals sampler_reach sampler_rails sampler_bottom
     array unset sampler_reach $k,*
     set first_stage {
         {MINN nfet_01v8_lvt 1 0.15 0.4 DIN TAIL REF}
@@ -640,14 +649,8 @@ proc sampler {k X} {
     }
     set resets {
         {MRDN pfet_01v8 0.42 0.15 0.4 DIN VDD CLK}
-        {MCKP pfet_01v8 1 0.15 2.0 CLKB VDD CLK}
-        {MPRE pfet_01v8 0.42 0.15 3.6 VDD TAIL CLK}
+        {MPRE pfet_01v8 0.42 0.15 2.8 TAIL VDD CLK}
         {MRDP pfet_01v8 0.42 0.15 5.2 VDD DIP CLK}
-    }
-    set second_tail {
-        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
-        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
-        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
     }
     set second_stage {
         {MXN nfet_01v8 1 0.15 0.4 ON VSS DIN}
@@ -662,29 +665,36 @@ proc sampler {k X} {
         {MBN2 nfet_01v8 0.42 0.15 4.0 FB VSS F}
         {MBN1 nfet_01v8 0.42 0.15 5.2 VSS FB OP}
     }
+    set second_tail {
+        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
+        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
+        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
+    }
     set latch_p {
         {MFP1 pfet_01v8 1 0.15 0.4 VDD SF ON}
         {MFP2 pfet_01v8 1 0.15 1.6 SF F FB}
+        {MCKP pfet_01v8 1 0.15 2.8 CLKB VDD CLK}
         {MBP2 pfet_01v8 1 0.15 4.0 FB SB F}
         {MBP1 pfet_01v8 1 0.15 5.2 SB VDD OP}
     }
 
     set rail0 -10.4
     set a [sampler_row $k $X down [expr {$rail0 - 0.64}] $rail0 $first_stage]
-    set rail1 [rail_under $a $resets]
-    sampler_row $k $X up [expr {$rail1 + 0.64}] $rail1 $resets
-    set b [sampler_row $k $X down [expr {$rail1 - 0.64}] $rail1 $second_tail]
+    set rail1 [expr {$a - 0.8}]
+    set b [sampler_row $k $X down [expr {$rail1 - 0.64}] $rail1 $resets]
     set rail2 [rail_under $b $second_stage]
     sampler_row $k $X up [expr {$rail2 + 0.64}] $rail2 $second_stage
     set c [sampler_row $k $X down [expr {$rail2 - 0.64}] $rail2 $latch_n]
-    set rail3 [rail_under $c $latch_p]
-    sampler_row $k $X up [expr {$rail3 + 0.64}] $rail3 $latch_p
+    set rail3 [rail_under $c $second_tail]
+    sampler_row $k $X up [expr {$rail3 + 0.64}] $rail3 $second_tail
+    set d [sampler_row $k $X down [expr {$rail3 - 0.64}] $rail3 $latch_p]
     set sampler_rails [list $rail0 $rail1 $rail2 $rail3]
+    set sampler_bottom [expr {$d - 1.2}]
 
     # Net lines in metal4
     foreach {net xs} $sampler_verticals {
         set ys $sampler_reach($k,$net)
-        if {$net eq "CLK"} { lappend ys [expr {$rail3 - 1.2}] }
+        if {$net eq "CLK"} { lappend ys $sampler_bottom }
         foreach x $xs {
             m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
         }
@@ -734,7 +744,7 @@ set tile [expr {$stubx - $sampler_input}]
 # STOP tree: the same path from its root to every sampler. The pair under
 # stages 3 and 2 joins lower, to make up for its shorter branch.
 set clock [expr {$tile + $vertical(CLK)}]
-set branch [expr {$rail3 - 1.2}]
+set branch $sampler_bottom
 set low [expr {$branch - $pitch / 2.0}]
 set trunk [expr {$low - 1.0}]
 set left [expr {$xstart + $clock}]
@@ -762,8 +772,8 @@ foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [
 }
 rect nwell -1.5 [expr {$row(p) - 0.8}] [expr {$width + 1.5}] [expr {$row(vdd) + 0.5}]
 rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
-rect nwell -1.5 [expr {$rail1 - 4.64}] [expr {$width + 1.5}] [expr {$rail1 + 2.64}]
-rect nwell -1.5 [expr {$rail3 - 0.6}] [expr {$width + 1.5}] [expr {$rail3 + 2.64}]
+rect nwell -1.5 [expr {$rail1 - 1.6}] [expr {$width + 1.5}] [expr {$rail1 + 0.6}]
+rect nwell -1.5 [expr {$rail3 - 2.2}] [expr {$width + 1.5}] [expr {$rail3 + 4.2}]
 foreach name {vbn enb en vbp} {
     wire metal3 0.4 0 $row($name) $xright $row($name)
 }

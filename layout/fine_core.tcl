@@ -443,10 +443,11 @@ proc drivers {X bufferX} {
 # SAMPLER TILE
 # The tile is mirror-symmetric about x = 2.8 for the differential half. The
 # rows run from the first stage and its resets, through the second stage, to
-# the latches, so that DIN and DIP end where ON and OP begin and the two
-# pairs share one metal4 line each side. STOP takes the centre line. TAIL
-# above and CLKB below run on a mirrored pair of lines beside it, so that
-# they load both halves alike. Every row has a channel of metal3 levels on
+# the latches and the second-stage tail, so that DIN and DIP end where ON
+# and OP begin and the two pairs share one metal4 line each side, and F and
+# FB only cross the channel between the two latch rows. STOP takes the
+# centre line. TAIL above and CLKB below run on a mirrored pair of lines
+# beside it, so that they load both halves alike. Every row has a channel of metal3 levels on
 # its open side; columns take the near levels and gates the far ones, so
 # that no column line runs beside a gate via. A net and its mirror share a
 # level where their spans allow it. IN has no track: the node stub lands on
@@ -550,12 +551,13 @@ proc row_levels {devices} {
     return [list $levels [llength $used]]
 }
 
-# Rail height for an upward row whose farthest level sits one pitch below y
+# Rail height for an upward row whose farthest level sits two pitches below
+# y, so that the levels of two facing rows are never neighbours
 proc rail_under {y devices} {
     set widest 0
     foreach spec $devices { set widest [expr {max($widest, [lindex $spec 2])}] }
     set count [lindex [row_levels $devices] 1]
-    return [expr {$y - 0.8 - 0.8 * ($count - 1) - 0.9 - $widest - 0.64}]
+    return [expr {$y - 1.6 - 0.8 * ($count - 1) - 0.9 - $widest - 0.64}]
 }
 
 proc sampler_row {k X side edge rail devices} {
@@ -638,7 +640,8 @@ proc sampler_row {k X side edge rail devices} {
     return [expr {$first + $sign * 0.8 * ($count - 1)}]
 }
 
-# First stage at the top, under the stub; the output latch at the bottom.
+# First stage at the top, under the stub; the clock inverter at the bottom,
+# above the STOP tree.
 proc sampler {k X} {
     global sampler_verticals sampler_reach sampler_rails sampler_bottom
     array unset sampler_reach $k,*
@@ -661,21 +664,23 @@ proc sampler {k X} {
     set latch_n {
         {MFN1 nfet_01v8 0.42 0.15 0.4 F VSS ON}
         {MFN2 nfet_01v8 0.42 0.15 1.6 VSS F FB}
-        {MCKN nfet_01v8 0.5 0.15 2.8 CLKB VSS CLK}
         {MBN2 nfet_01v8 0.42 0.15 4.0 FB VSS F}
         {MBN1 nfet_01v8 0.42 0.15 5.2 VSS FB OP}
-    }
-    set second_tail {
-        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
-        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
-        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
     }
     set latch_p {
         {MFP1 pfet_01v8 1 0.15 0.4 VDD SF ON}
         {MFP2 pfet_01v8 1 0.15 1.6 SF F FB}
-        {MCKP pfet_01v8 1 0.15 2.8 CLKB VDD CLK}
         {MBP2 pfet_01v8 1 0.15 4.0 FB SB F}
         {MBP1 pfet_01v8 1 0.15 5.2 SB VDD OP}
+    }
+    set second_tail {
+        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
+        {MCKP pfet_01v8 1 0.15 1.6 VDD CLKB CLK}
+        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
+        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
+    }
+    set clock_n {
+        {MCKN nfet_01v8 0.5 0.15 2.8 CLKB VSS CLK}
     }
 
     set rail0 -10.4
@@ -685,11 +690,13 @@ proc sampler {k X} {
     set rail2 [rail_under $b $second_stage]
     sampler_row $k $X up [expr {$rail2 + 0.64}] $rail2 $second_stage
     set c [sampler_row $k $X down [expr {$rail2 - 0.64}] $rail2 $latch_n]
-    set rail3 [rail_under $c $second_tail]
-    sampler_row $k $X up [expr {$rail3 + 0.64}] $rail3 $second_tail
-    set d [sampler_row $k $X down [expr {$rail3 - 0.64}] $rail3 $latch_p]
-    set sampler_rails [list $rail0 $rail1 $rail2 $rail3]
-    set sampler_bottom [expr {$d - 1.2}]
+    set rail3 [rail_under $c $latch_p]
+    sampler_row $k $X up [expr {$rail3 + 0.64}] $rail3 $latch_p
+    set d [sampler_row $k $X down [expr {$rail3 - 0.64}] $rail3 $second_tail]
+    set rail4 [rail_under $d $clock_n]
+    sampler_row $k $X up [expr {$rail4 + 0.64}] $rail4 $clock_n
+    set sampler_rails [list $rail0 $rail1 $rail2 $rail3 $rail4]
+    set sampler_bottom [expr {$rail4 - 1.2}]
 
     # Net lines in metal4
     foreach {net xs} $sampler_verticals {
@@ -737,7 +744,7 @@ foreach k {0 1 2 3} {
     m4node [expr {$X + $stubx}] $row(stub) [expr {$X + $stubx}] $sampler_pad
 }
 drivers $xleft [expr {$x0 + $stubx - 4.6}]
-lassign $sampler_rails rail0 rail1 rail2 rail3
+lassign $sampler_rails rail0 rail1 rail2 rail3 rail4
 array set vertical $sampler_verticals
 set tile [expr {$stubx - $sampler_input}]
 
@@ -757,7 +764,7 @@ m4 $left $branch $left $trunk $right $trunk $right $low
 
 # RAILS, WELLS AND TRACKS
 set outer [expr {$width + 1.2}]
-foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 p $rail2 n $rail3] {
+foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 p $rail2 n $rail3 p $rail4] {
     rail $kind -1.2 $outer $y
     set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
     lappend rails($supply) $y
@@ -773,7 +780,7 @@ foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [
 rect nwell -1.5 [expr {$row(p) - 0.8}] [expr {$width + 1.5}] [expr {$row(vdd) + 0.5}]
 rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
 rect nwell -1.5 [expr {$rail1 - 1.6}] [expr {$width + 1.5}] [expr {$rail1 + 0.6}]
-rect nwell -1.5 [expr {$rail3 - 2.2}] [expr {$width + 1.5}] [expr {$rail3 + 4.2}]
+rect nwell -1.5 [expr {$rail3 - 4.2}] [expr {$width + 1.5}] [expr {$rail3 + 2.2}]
 foreach name {vbn enb en vbp} {
     wire metal3 0.4 0 $row($name) $xright $row($name)
 }

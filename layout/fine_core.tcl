@@ -446,21 +446,23 @@ proc drivers {X bufferX} {
 # the latches and the second-stage tail, so that DIN and DIP end where ON
 # and OP begin and the two pairs share one metal4 line each side, and F and
 # FB only cross the channel between the two latch rows. STOP takes the
-# centre line. TAIL above and CLKB below run on a mirrored pair of lines
-# beside it, so that they load both halves alike. Every row has a channel of metal3 levels on
+# centre line, and TAIL runs on a mirrored pair of lines beside it. CLKB
+# runs on the outer pair, away from STOP, whose rising edge would slow its
+# fall; the clock inverter's two devices sit at opposite ends of the tile. Every row has a channel of metal3 levels on
 # its open side; columns take the near levels and gates the far ones, so
 # that no column line runs beside a gate via. A net and its mirror share a
 # level where their spans allow it. IN has no track: the node stub lands on
 # the input gate's own via beside the device.
-set sampler_verticals {DIN 0.55 ON 0.55 F 1.3 TAIL {2.05 3.55} CLKB {2.05 3.55} CLK 2.8 FB 4.3 OP 5.05 DIP 5.05}
+set sampler_verticals {DIN 0.55 ON 0.55 F 1.3 TAIL {2.05 3.55} CLKB {-0.2 5.8} CLK 2.8 FB 4.3 OP 5.05 DIP 5.05}
 set sampler_input 5.9
 set sampler_mirror {DIN DIP DIP DIN ON OP OP ON F FB FB F SF SB SB SF}
 set sampler_clocks {CLK CLKB TAIL LT}
-set sampler_last {DIN DIP}
+set sampler_last {DIN DIP CLK CLKB}
+set sampler_near {CLKB}
 
 # Span of every track of a row, in tile coordinates
 proc row_spans {devices} {
-    global sampler_verticals sampler_clocks sampler_last
+    global sampler_verticals sampler_clocks sampler_last sampler_near
     array set vertical $sampler_verticals
     set spans {}
     foreach group {columns gates} {
@@ -499,12 +501,31 @@ proc row_spans {devices} {
         foreach entry $order {
             set net [lindex $entry 1]
             set xs [dict get $spans $entry]
-            if {[info exists vertical($net)]} { lappend xs {*}$vertical($net) }
+            if {[info exists vertical($net)]} { lappend xs {*}[row_verticals $entry $xs] }
             if {$net eq "REF"} { set xs {-1.0 7.0} }
             lappend result $entry [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
         }
     }
     return $result
+}
+
+# Lines that a track joins: a column of a net in sampler_near takes only the
+# nearest of its lines, and its gate track joins them all.
+proc row_verticals {entry xs} {
+    global sampler_verticals sampler_near
+    array set vertical $sampler_verticals
+    lassign $entry group net
+    set lines $vertical($net)
+    if {$group ne "columns" || $net ni $sampler_near} { return $lines }
+    set best {}
+    foreach line $lines {
+        set distance [tcl::mathfunc::min {*}[lmap x $xs {expr {abs($x - $line)}}]]
+        if {$best eq "" || $distance < $bestdistance} {
+            set best $line
+            set bestdistance $distance
+        }
+    }
+    return [list $best]
 }
 
 proc spans_clear {a b} {
@@ -624,7 +645,8 @@ proc sampler_row {k X side edge rail devices} {
         set net [lindex $entry 1]
         set xs [dict get $reach $entry]
         if {[info exists vertical($net)]} {
-            foreach vx $vertical($net) {
+            set local [lmap x [dict get $reach $entry] {expr {$x - $X}}]
+            foreach vx [row_verticals $entry $local] {
                 lappend xs [expr {$X + $vx}]
                 via3 [expr {$X + $vx}] $ty
             }
@@ -674,13 +696,13 @@ proc sampler {k X} {
         {MBP1 pfet_01v8 1 0.15 5.2 SB VDD OP}
     }
     set second_tail {
-        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
-        {MCKP pfet_01v8 1 0.15 1.6 VDD CLKB CLK}
+        {MLPN pfet_01v8 1 0.15 1.6 ON LT OP}
         {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
-        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
+        {MLPP pfet_01v8 1 0.15 4.0 LT OP ON}
+        {MCKP pfet_01v8 1 0.15 5.2 VDD CLKB CLK}
     }
     set clock_n {
-        {MCKN nfet_01v8 0.5 0.15 2.8 CLKB VSS CLK}
+        {MCKN nfet_01v8 0.5 0.15 0.4 CLKB VSS CLK}
     }
 
     set rail0 -10.4

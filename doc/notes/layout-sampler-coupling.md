@@ -45,7 +45,7 @@ The sampler check (the extracted core with the bias schematic at tt, STOP at sev
 | 12.0 ns | 0.82, 0.13, 1.77, 0.29 | 0, 0, 1, 0 | at crossing, 0, 1, 0 |
 | 12.4 ns | 0.13, 1.20, 1.38, 0.00 | 0, 1, 1, 0 | 0, 1, 1, 0 |
 
-Two decisions are still wrong. Both nodes move fast at that STOP time (N0 leaves 0 V at 10.4 ns and crosses 0.9 V about 180 ps later, and N1 falls from 1.21 V at 10.8 ns to 0.43 V at 11.2 ns). The sampler decides about 150 to 200 ps after the STOP edge, because DIP and DIN, TAIL, CLKB, LT, OP and ON still carry 3 to 10 fF each against the 0.3 to 0.5 fF of the schematic estimates. We checked this on the extracted netlist of the fifth cut at STOP = 10.4 ns. With every coupling of sampler 0 moved to ground, F0 is still wrong, so the load sets the timing now. With the wiring of CLKB, LT, OP and ON halved, or with no wiring on sampler 0, F0 is correct. Halving DIP, DIN and TAIL alone does not help. The tile must become shorter before the aperture matches the schematic sampler. The rows are now about 40 um tall for 24 devices, and most of each net is its metal4 line across them.
+Two decisions are still wrong. Both nodes move fast at that STOP time (N0 leaves 0 V at 10.4 ns and crosses 0.9 V about 180 ps later, and N1 falls from 1.21 V at 10.8 ns to 0.43 V at 11.2 ns). The sampler decides about 150 to 200 ps after the STOP edge, because DIP and DIN, TAIL, CLKB, LT, OP and ON still carry 3 to 10 fF each against the 0.3 to 0.5 fF of the schematic estimates. We checked this on the extracted netlist of the fifth cut at STOP = 10.4 ns. With every coupling of sampler 0 moved to ground, F0 is still wrong, so the load sets the timing now. With the wiring of CLKB, LT, OP and ON halved, or with no wiring on sampler 0, F0 is correct. Removing the wiring of DIP, DIN and TAIL alone does not help. The tile must become shorter before the aperture matches the schematic sampler. The rows are now about 40 um tall for 24 devices, and most of each net is its metal4 line across them.
 
 Runs on the fifth cut:
 

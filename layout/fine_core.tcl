@@ -441,35 +441,144 @@ proc drivers {X bufferX} {
 }
 
 # SAMPLER TILE
-# Rows of devices, each with a channel of metal3 tracks on its open side.
-# Columns take the near tracks and gates the far ones, so that no column
-# line runs beside a gate via; a net used both ways gets two tracks, which
-# its metal4 line joins. IN has no track: the node stub lands on the input
-# gate's own via beside the device.
-set sampler_verticals {DIN 0.3 ON 1.0 CLK 1.7 CLKB 2.4 TAIL 3.1 F 3.8 FB 4.5 OP 5.2 DIP 5.9}
+# The tile is mirror-symmetric about x = 2.8 for the differential half. The
+# rows run from the first stage and its resets, through the second stage, to
+# the latches and the second-stage tail, so that DIN and DIP end where ON
+# and OP begin and the two pairs share one metal4 line each side, and F and
+# FB only cross the channel between the two latch rows. STOP takes the
+# centre line, and TAIL runs on a mirrored pair of lines beside it. CLKB
+# runs on the outer pair, away from STOP, whose rising edge would slow its
+# fall; the clock inverter's two devices sit at opposite ends of the tile. Every row has a channel of metal3 levels on
+# its open side; columns take the near levels and gates the far ones, so
+# that no column line runs beside a gate via. A net and its mirror share a
+# level where their spans allow it. IN has no track: the node stub lands on
+# the input gate's own via beside the device.
+set sampler_verticals {DIN 0.55 ON 0.55 F 1.3 TAIL {2.05 3.55} CLKB {-0.2 5.8} CLK 2.8 FB 4.3 OP 5.05 DIP 5.05}
 set sampler_input 5.9
+set sampler_mirror {DIN DIP DIP DIN ON OP OP ON F FB FB F SF SB SB SF}
+set sampler_clocks {CLK CLKB TAIL LT}
+set sampler_last {DIN DIP CLK CLKB}
+set sampler_near {CLKB}
 
-proc row_tracks {devices} {
-    set tracks {}
+# Span of every track of a row, in tile coordinates
+proc row_spans {devices} {
+    global sampler_verticals sampler_clocks sampler_last sampler_near
+    array set vertical $sampler_verticals
+    set spans {}
     foreach group {columns gates} {
+        set order {}
         foreach spec $devices {
             lassign $spec name type w l x col0 col1 gate
-            set nets [expr {$group eq "columns" ? [list $col0 $col1] : [list $gate]}]
-            foreach net $nets {
+            if {$group eq "columns"} {
+                set pins [list $col0 [expr {$x - 0.22}] $col1 [expr {$x + 0.22}]]
+            } else {
+                set pins [list $gate $x]
+            }
+            foreach {net px} $pins {
                 if {$net in {VDD VSS IN}} continue
-                if {[lsearch -exact $tracks "$group $net"] < 0} { lappend tracks "$group $net" }
+                set entry "$group $net"
+                if {![dict exists $spans $entry]} { lappend order $entry }
+                dict lappend spans $entry $px
             }
         }
+        # Clock-driven columns sit nearest the devices, away from the gate
+        # levels; DIN and DIP gates sit farthest, where their line ends above
+        # the line of ON and OP.
+        set first {}
+        set middle {}
+        set last {}
+        foreach entry $order {
+            set net [lindex $entry 1]
+            if {$group eq "columns" && $net in $sampler_clocks} {
+                lappend first $entry
+            } elseif {$group eq "gates" && $net in $sampler_last} {
+                lappend last $entry
+            } else {
+                lappend middle $entry
+            }
+        }
+        set order [concat $first $middle $last]
+        foreach entry $order {
+            set net [lindex $entry 1]
+            set xs [dict get $spans $entry]
+            if {[info exists vertical($net)]} { lappend xs {*}[row_verticals $entry $xs] }
+            if {$net eq "REF"} { set xs {-1.0 7.0} }
+            lappend result $entry [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        }
     }
-    return $tracks
+    return $result
 }
 
-# Rail height for an upward row whose farthest track sits one pitch below y
+# Lines that a track joins: a column of a net in sampler_near takes only the
+# nearest of its lines, and its gate track joins them all.
+proc row_verticals {entry xs} {
+    global sampler_verticals sampler_near
+    array set vertical $sampler_verticals
+    lassign $entry group net
+    set lines $vertical($net)
+    if {$group ne "columns" || $net ni $sampler_near} { return $lines }
+    set best {}
+    foreach line $lines {
+        set distance [tcl::mathfunc::min {*}[lmap x $xs {expr {abs($x - $line)}}]]
+        if {$best eq "" || $distance < $bestdistance} {
+            set best $line
+            set bestdistance $distance
+        }
+    }
+    return [list $best]
+}
+
+proc spans_clear {a b} {
+    return [expr {[lindex $a 0] - [lindex $b 1] >= 0.85 || [lindex $b 0] - [lindex $a 1] >= 0.85}]
+}
+
+# Level of every track: mirror pairs share a level where they can
+proc row_levels {devices} {
+    global sampler_mirror
+    array set mirror $sampler_mirror
+    set spans [row_spans $devices]
+    set levels {}
+    set used {}
+    set base 0
+    set group columns
+    foreach {entry span} $spans {
+        lassign $entry kind net
+        if {$kind ne $group} {
+            set group $kind
+            set base [llength $used]
+        }
+        if {[dict exists $levels $entry]} continue
+        set members [list $entry]
+        set partner "$kind [expr {[info exists mirror($net)] ? $mirror($net) : {}}]"
+        if {[dict exists $spans $partner] && ![dict exists $levels $partner]
+                && [spans_clear $span [dict get $spans $partner]]} {
+            lappend members $partner
+        }
+        for {set level $base} {1} {incr level} {
+            set fits 1
+            foreach other [expr {$level < [llength $used] ? [lindex $used $level] : {}}] {
+                foreach member $members {
+                    if {![spans_clear [dict get $spans $member] [dict get $spans $other]]} { set fits 0 }
+                }
+            }
+            if {$fits} break
+        }
+        while {[llength $used] <= $level} { lappend used {} }
+        foreach member $members {
+            dict set levels $member $level
+            lset used $level [concat [lindex $used $level] [list $member]]
+        }
+    }
+    return [list $levels [llength $used]]
+}
+
+# Rail height for an upward row whose farthest level sits two pitches below
+# y, so that the levels of two facing rows are never neighbours
 proc rail_under {y devices} {
     set widest 0
     foreach spec $devices { set widest [expr {max($widest, [lindex $spec 2])}] }
-    set count [llength [row_tracks $devices]]
-    return [expr {$y - 0.8 - 0.8 * ($count - 1) - 0.9 - $widest - 0.64}]
+    set count [lindex [row_levels $devices] 1]
+    return [expr {$y - 1.6 - 0.8 * ($count - 1) - 0.9 - $widest - 0.64}]
 }
 
 proc sampler_row {k X side edge rail devices} {
@@ -488,13 +597,11 @@ proc sampler_row {k X side edge rail devices} {
         device $name$k $type $w $l 1 [expr {$X + $x}] $y $pads
     }
 
-    set tracks [row_tracks $devices]
+    lassign [row_levels $devices] levels count
     set first [expr {$edge + $sign * ($widest + 0.9)}]
     set height {}
-    set i 0
-    foreach entry $tracks {
-        dict set height $entry [expr {$first + $sign * 0.8 * $i}]
-        incr i
+    dict for {entry level} $levels {
+        dict set height $entry [expr {$first + $sign * 0.8 * $level}]
     }
 
     # Terminals
@@ -534,14 +641,15 @@ proc sampler_row {k X side edge rail devices} {
     }
 
     # Tracks and their metal4 taps
-    foreach entry $tracks {
+    dict for {entry ty} $height {
         set net [lindex $entry 1]
-        set ty [dict get $height $entry]
         set xs [dict get $reach $entry]
         if {[info exists vertical($net)]} {
-            set vx [expr {$X + $vertical($net)}]
-            lappend xs $vx
-            via3 $vx $ty
+            set local [lmap x [dict get $reach $entry] {expr {$x - $X}}]
+            foreach vx [row_verticals $entry $local] {
+                lappend xs [expr {$X + $vx}]
+                via3 [expr {$X + $vx}] $ty
+            }
             global sampler_reach
             lappend sampler_reach($k,$net) $ty
         }
@@ -551,17 +659,23 @@ proc sampler_row {k X side edge rail devices} {
         }
         m3 [tcl::mathfunc::min {*}$xs] $ty [tcl::mathfunc::max {*}$xs] $ty
     }
-    return [expr {$first + $sign * 0.8 * ([llength $tracks] - 1)}]
+    return [expr {$first + $sign * 0.8 * ($count - 1)}]
 }
 
-# First stage at the top, under the stub; the output latch at the bottom.
+# First stage at the top, under the stub; the clock inverter at the bottom,
+# above the STOP tree.
 proc sampler {k X} {
-    global sampler_verticals sampler_reach sampler_rails
+    global sampler_verticals sampler_reach sampler_rails sampler_bottom
     array unset sampler_reach $k,*
     set first_stage {
-        {MINP nfet_01v8_lvt 1 0.15 5.2 TAIL DIP IN}
-        {MTAIL nfet_01v8 2 0.15 2.8 TAIL VSS CLK}
         {MINN nfet_01v8_lvt 1 0.15 0.4 DIN TAIL REF}
+        {MTAIL nfet_01v8 2 0.15 2.8 TAIL VSS CLK}
+        {MINP nfet_01v8_lvt 1 0.15 5.2 TAIL DIP IN}
+    }
+    set resets {
+        {MRDN pfet_01v8 0.42 0.15 0.4 DIN VDD CLK}
+        {MPRE pfet_01v8 0.42 0.15 2.8 TAIL VDD CLK}
+        {MRDP pfet_01v8 0.42 0.15 5.2 VDD DIP CLK}
     }
     set second_stage {
         {MXN nfet_01v8 1 0.15 0.4 ON VSS DIN}
@@ -570,47 +684,49 @@ proc sampler {k X} {
         {MXP nfet_01v8 1 0.15 5.2 VSS OP DIP}
     }
     set latch_n {
-        {MCKN nfet_01v8 0.5 0.15 0.4 CLKB VSS CLK}
-        {MFN1 nfet_01v8 0.42 0.15 1.6 F VSS ON}
-        {MFN2 nfet_01v8 0.42 0.15 2.8 VSS F FB}
-        {MBN1 nfet_01v8 0.42 0.15 4.0 FB VSS OP}
-        {MBN2 nfet_01v8 0.42 0.15 5.2 VSS FB F}
-    }
-    set resets {
-        {MRDN pfet_01v8 0.42 0.15 0.4 DIN VDD CLK}
-        {MPRE pfet_01v8 0.42 0.15 2.0 TAIL VDD CLK}
-        {MCKP pfet_01v8 1 0.15 3.6 CLKB VDD CLK}
-        {MRDP pfet_01v8 0.42 0.15 5.2 VDD DIP CLK}
-    }
-    set second_tail {
-        {MLPN pfet_01v8 1 0.15 0.4 ON LT OP}
-        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
-        {MLPP pfet_01v8 1 0.15 5.2 LT OP ON}
+        {MFN1 nfet_01v8 0.42 0.15 0.4 F VSS ON}
+        {MFN2 nfet_01v8 0.42 0.15 1.6 VSS F FB}
+        {MBN2 nfet_01v8 0.42 0.15 4.0 FB VSS F}
+        {MBN1 nfet_01v8 0.42 0.15 5.2 VSS FB OP}
     }
     set latch_p {
         {MFP1 pfet_01v8 1 0.15 0.4 VDD SF ON}
-        {MFP2 pfet_01v8 1 0.15 2.0 SF F FB}
-        {MBP2 pfet_01v8 1 0.15 3.6 FB SB F}
+        {MFP2 pfet_01v8 1 0.15 1.6 SF F FB}
+        {MBP2 pfet_01v8 1 0.15 4.0 FB SB F}
         {MBP1 pfet_01v8 1 0.15 5.2 SB VDD OP}
+    }
+    set second_tail {
+        {MLPN pfet_01v8 1 0.15 1.6 ON LT OP}
+        {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
+        {MLPP pfet_01v8 1 0.15 4.0 LT OP ON}
+        {MCKP pfet_01v8 1 0.15 5.2 VDD CLKB CLK}
+    }
+    set clock_n {
+        {MCKN nfet_01v8 0.5 0.15 0.4 CLKB VSS CLK}
     }
 
     set rail0 -10.4
     set a [sampler_row $k $X down [expr {$rail0 - 0.64}] $rail0 $first_stage]
-    set rail1 [rail_under $a $second_stage]
-    sampler_row $k $X up [expr {$rail1 + 0.64}] $rail1 $second_stage
-    set b [sampler_row $k $X down [expr {$rail1 - 0.64}] $rail1 $latch_n]
-    set rail2 [rail_under $b $resets]
-    sampler_row $k $X up [expr {$rail2 + 0.64}] $rail2 $resets
-    set c [sampler_row $k $X down [expr {$rail2 - 0.64}] $rail2 $second_tail]
+    set rail1 [expr {$a - 0.8}]
+    set b [sampler_row $k $X down [expr {$rail1 - 0.64}] $rail1 $resets]
+    set rail2 [rail_under $b $second_stage]
+    sampler_row $k $X up [expr {$rail2 + 0.64}] $rail2 $second_stage
+    set c [sampler_row $k $X down [expr {$rail2 - 0.64}] $rail2 $latch_n]
     set rail3 [rail_under $c $latch_p]
     sampler_row $k $X up [expr {$rail3 + 0.64}] $rail3 $latch_p
-    set sampler_rails [list $rail0 $rail1 $rail2 $rail3]
+    set d [sampler_row $k $X down [expr {$rail3 - 0.64}] $rail3 $second_tail]
+    set rail4 [rail_under $d $clock_n]
+    sampler_row $k $X up [expr {$rail4 + 0.64}] $rail4 $clock_n
+    set sampler_rails [list $rail0 $rail1 $rail2 $rail3 $rail4]
+    set sampler_bottom [expr {$rail4 - 1.2}]
 
     # Net lines in metal4
-    foreach {net x} $sampler_verticals {
+    foreach {net xs} $sampler_verticals {
         set ys $sampler_reach($k,$net)
-        if {$net eq "CLK"} { lappend ys [expr {$rail3 - 1.2}] }
-        m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
+        if {$net eq "CLK"} { lappend ys $sampler_bottom }
+        foreach x $xs {
+            m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
+        }
     }
 }
 
@@ -650,14 +766,14 @@ foreach k {0 1 2 3} {
     m4node [expr {$X + $stubx}] $row(stub) [expr {$X + $stubx}] $sampler_pad
 }
 drivers $xleft [expr {$x0 + $stubx - 4.6}]
-lassign $sampler_rails rail0 rail1 rail2 rail3
+lassign $sampler_rails rail0 rail1 rail2 rail3 rail4
 array set vertical $sampler_verticals
 set tile [expr {$stubx - $sampler_input}]
 
 # STOP tree: the same path from its root to every sampler. The pair under
 # stages 3 and 2 joins lower, to make up for its shorter branch.
 set clock [expr {$tile + $vertical(CLK)}]
-set branch [expr {$rail3 - 1.2}]
+set branch $sampler_bottom
 set low [expr {$branch - $pitch / 2.0}]
 set trunk [expr {$low - 1.0}]
 set left [expr {$xstart + $clock}]
@@ -670,7 +786,7 @@ m4 $left $branch $left $trunk $right $trunk $right $low
 
 # RAILS, WELLS AND TRACKS
 set outer [expr {$width + 1.2}]
-foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 p $rail1 n $rail2 n $rail3] {
+foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 p $rail2 n $rail3 p $rail4] {
     rail $kind -1.2 $outer $y
     set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
     lappend rails($supply) $y
@@ -685,7 +801,8 @@ foreach {supply xs} [list VDD [list -0.9 [expr {$width + 0.9}]] VSS [list -0.4 [
 }
 rect nwell -1.5 [expr {$row(p) - 0.8}] [expr {$width + 1.5}] [expr {$row(vdd) + 0.5}]
 rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
-rect nwell -1.5 [expr {$rail3 - 0.6}] [expr {$width + 1.5}] [expr {$rail2 + 2.6}]
+rect nwell -1.5 [expr {$rail1 - 1.6}] [expr {$width + 1.5}] [expr {$rail1 + 0.6}]
+rect nwell -1.5 [expr {$rail3 - 4.2}] [expr {$width + 1.5}] [expr {$rail3 + 2.2}]
 foreach name {vbn enb en vbp} {
     wire metal3 0.4 0 $row($name) $xright $row($name)
 }

@@ -68,7 +68,7 @@ foreach boundary 1 2 3 4 5 6 7 8
   set after = $after_list[$boundary]
   let bound = $centre_list[$boundary] - 400p
   set lo = "$&bound"
-  let bound = $centre_list[$boundary] + 100p
+  let bound = $centre_list[$boundary] + 400p
   set hi = "$&bound"
   repeat 8
     let mid = ($lo + $hi) / 2

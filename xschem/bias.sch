@@ -68,26 +68,26 @@ C {devices/lab_pin.sym} 220 530 0 0 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l27 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {diode for IREF and the divider, L as the starving NMOS. W is the period knob, 6.3x below the starving NMOS} 120 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN1 W=2.2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 500 500 0 0 {name=MN1 W=4.4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l29 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 500 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 500 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {twice the diode current, so VBP settles by EN at 1.62 V and -20 C} 420 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP0 W=6.6 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {3.7 times the diode current, a stiff VBP line that settles by EN at ss, 1.62 V and -20 C} 420 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 500 0 0 {name=MP0 W=13.2 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 470 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 530 0 0 {name=l34 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l35 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {VBP diode, L as the starving PMOS, 4.2x below the stage} 720 550 0 0 0.2 0.2 {}
+T {VBP diode, L as the starving PMOS, 2.1x below the stage} 720 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 500 0 0 {name=CBN model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1100 470 0 0 {name=l37 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1100 530 0 0 {name=l38 sig_type=std_logic lab=VSS}
 T {absorbs what the dummies leave of the start charge, 30 um still settles by EN at ss, -20 C} 1020 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=CBP model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 500 0 0 {name=CBP model=cap_mim_m3_1 W=31 L=31 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 470 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1400 530 0 0 {name=l40 sig_type=std_logic lab=VBP}
-T {absorbs what the dummies leave of the start charge} 1320 550 0 0 0.2 0.2 {}
+T {absorbs what the dummies leave of the start charge, twice the old area with twice the branch current keeps the line time constant} 1320 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 500 0 0 {name=MPRS W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 530 0 0 {name=l42 sig_type=std_logic lab=RS}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 1420 830 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l66 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {saturated before EN, triode after, cancels the starving NMOS charge} 1320 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 800 0 0 {name=MDP W=10.5 L=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 800 0 0 {name=MDP W=6.5 L=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 770 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 830 0 0 {name=l69 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l70 sig_type=std_logic lab=VBP}

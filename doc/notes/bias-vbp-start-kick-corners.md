@@ -10,3 +10,15 @@ Fix:
 - MDN stays at 3 um, which centres the VBN step.
 
 In the quick copies the wider branch took the period at fast, 85 C, 1.98 V from 2.82 to 2.71 ns and at slow, -20 C, 1.62 V from 2.70 to 2.62 ns, about the shift needed to centre the window, so MN0 stays at 1.2 um.
+
+With this change bench startup (whole channel) reads the following worst period errors from period 2. Each was its own `signoff sim` run of that corner.
+
+| Corner | period_error_pct | drift_lsb | vbn_dev_mv | vbp_dev_mv |
+|---|---|---|---|---|
+| tt | 0.037 | 0.021 | 0.003 | 0.144 |
+| slow | 0.282 | 0.182 | 0.282 | 0.609 |
+| fast | 0.245 | 0.145 | 0.297 | 0.279 |
+| slow_rc | 0.268 | 0.140 | 0.263 | 0.596 |
+| fast_rc | 0.204 | 0.155 | 0.251 | 0.227 |
+
+The margin to 0.3% is small at slow and slow_rc. A better-tracking cancellation or a lower-impedance VBN line would be needed to gain more.

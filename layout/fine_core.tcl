@@ -696,13 +696,13 @@ proc sampler {k X} {
         {MBP1 pfet_01v8 1 0.15 5.2 SB VDD OP}
     }
     set second_tail {
-        {MLPN pfet_01v8 1 0.15 1.6 ON LT OP}
+        {MLPN pfet_01v8 2 0.15 1.6 ON LT OP}
         {MTAIL2 pfet_01v8 3 0.15 2.8 VDD LT CLKB}
-        {MLPP pfet_01v8 1 0.15 4.0 LT OP ON}
-        {MCKP pfet_01v8 1 0.15 5.2 VDD CLKB CLK}
+        {MLPP pfet_01v8 2 0.15 4.0 LT OP ON}
+        {MCKP pfet_01v8 3 0.15 5.2 VDD CLKB CLK}
     }
     set clock_n {
-        {MCKN nfet_01v8 0.5 0.15 0.4 CLKB VSS CLK}
+        {MCKN nfet_01v8 1.5 0.15 0.4 CLKB VSS CLK}
     }
 
     set rail0 -10.4

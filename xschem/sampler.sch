@@ -42,31 +42,31 @@ C {devices/lab_pin.sym} 1680 200 0 0 {name=l23 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 1720 200 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {matched to MRDP} 1620 250 0 0 0.2 0.2 {}
 T {LATCH STAGE} 200 820 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MCKP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=MCKP W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 970 0 0 {name=l33 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 1030 0 0 {name=l34 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 180 1000 0 0 {name=l35 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 220 1000 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {clock inverter for the latch tail} 120 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MCKN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {3 um, twice MCKN, so the trip point stays near mid-rail} 120 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 1000 0 0 {name=MCKN W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 970 0 0 {name=l37 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 520 1030 0 0 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 1000 0 0 {name=l39 sig_type=std_logic lab=CLK}
 C {devices/lab_pin.sym} 520 1000 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {clock inverter for the latch tail} 420 1050 0 0 0.2 0.2 {}
+T {1.5 um, so CLKB falls through its 5 fF of drawn wire within the STOP edge} 420 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1000 0 0 {name=MTAIL2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 820 970 0 0 {name=l41 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 820 1030 0 0 {name=l42 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 780 1000 0 0 {name=l43 sig_type=std_logic lab=CLKB}
 C {devices/lab_pin.sym} 820 1000 0 0 {name=l44 sig_type=std_logic lab=VDD}
 T {latch supply, wide for headroom at 1.62 V, off while idle} 720 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=MLPP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 1000 0 0 {name=MLPP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 970 0 0 {name=l45 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 1120 1030 0 0 {name=l46 sig_type=std_logic lab=OP}
 C {devices/lab_pin.sym} 1080 1000 0 0 {name=l47 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1120 1000 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {latch PMOS} 1020 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MLPN W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {2 um, so OP and ON rise through their 9 to 10 fF of drawn wire before DIP and DIN cross over} 1020 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MLPN W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l49 sig_type=std_logic lab=LT}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l50 sig_type=std_logic lab=ON}
 C {devices/lab_pin.sym} 1380 1000 0 0 {name=l51 sig_type=std_logic lab=OP}

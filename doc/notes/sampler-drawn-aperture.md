@@ -1,6 +1,6 @@
 # sampler: late aperture on the drawn core
 
-On the fifth cut of the tile, the extracted fine_core with the bias schematic at tt latched F0 = 1 for STOP at 10.4 ns, where N0 was still at 0 V (sampler check, table in layout-sampler-coupling.md). The second stage of the double-tail sampler carries 3 to 10 fF of wire per net, so the latch came on late and followed the node after it had crossed VREF.
+On the fifth cut of the tile, the extracted fine_core with the bias schematic at tt latched F0 = 1 for STOP at 10.4 ns, where N0 was still at 0 V (sampler check, table in the note "layout: sampler decisions pushed one way by coupling in the tile"). The second stage of the double-tail sampler carries 3 to 10 fF of wire per net, so the latch came on late and followed the node after it had crossed VREF.
 
 Fix: the latch PMOS (MLPN, MLPP) are 2 um and the clock inverter is MCKP 3 um and MCKN 1.5 um. These devices fit the existing rows, so the tile grows by 1 um at the MCKN row only, and the wire on N0 to N3 is unchanged (8.63, 8.31, 8.44 and 8.88 fF). With the device widths scaled in a copy of the extracted netlist, larger MXP and MXN made F0 wrong again, because they hold OP and ON low until DIP and DIN have fallen further. Larger MLNN, MLNP and MTAIL2 moved the flip by less than 10 ps, so they stay as they were.
 

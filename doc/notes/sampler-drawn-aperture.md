@@ -16,3 +16,13 @@ The sampling instant is still 160 to 175 ps after the start of the STOP edge. Mo
 With a 20 ps STOP edge in a copy of the check deck, the resized core reads all seven STOP times correctly.
 
 Not fixed. A shorter aperture needs a faster first stage or a faster STOP at the samplers, not a larger second stage.
+
+Bench bins on the resized core at tt (`signoff sim signoff/foyer_chrono.toml bins --corner tt`) still misses two rows:
+
+| Figure | Nominal | Ten mismatch samples |
+|---|---|---|
+| split_bins | 0.143 bin | 0.075 to 0.225 bin |
+| bin_error_pct | 20.5 % | 15.9 to 22.5 % |
+| delay_ps_0 to 3 | 84.7, 88.6, 67.2, 72.0 ps | |
+| offset_ps_0 to 3 | 7.8, -5.9, 23.4, 8.8 ps | |
+| period_ns | 2.623 | 2.43 to 2.78 |

@@ -142,8 +142,10 @@ amended plan added R14 to R17.
        because the poly-resistor branch of the bias set part of the stage
        current and its corner moved the period by 13%.
      - serious
-     - The resistor's corner is cancelled by a ratio of matched poly
-       resistors, with 3% margin on lsb and range.
+     - The lone resistor is a divider of seven unit poly resistors whose
+       Thevenin voltage sits near VBN, so the resistor's corner only scales
+       the supply slope of the diode current. Every corner keeps 3% margin
+       on lsb and range.
      - Rows lsb and range at all five corners, each at both supply and
        temperature ends, and make crossings (doc/crossings.md).
    * - R13
@@ -152,8 +154,9 @@ amended plan added R14 to R17.
        one. Alternate bins were about 2 and 0 bins wide, and a stop just
        after the decoded start of phase 2 read one period early.
      - serious
-     - The sampler is redesigned so that rising and falling nodes flip at
-       the same instant within 0.1 bin.
+     - A double-tail sampler with a low-threshold input pair, whose latch
+       draws no current through the pair, so that rising and falling nodes
+       flip at the same instant within 0.1 bin.
      - Row sampler_split on bench bins at every corner, and row bin_error
        with ten mismatch draws at tt and slow.
    * - R14
@@ -170,7 +173,7 @@ amended plan added R14 to R17.
        its starved source does not restore, splitting rising and falling
        boundaries by about 0.17 bin.
      - serious
-     - The input pair is sized for charge.
+     - The input pair is 1 um by 0.15 um, sized for charge.
      - Row sampler_split on bench bins.
    * - R16
      - The period budget's terms added to 18% before any temperature term,
@@ -190,7 +193,7 @@ amended plan added R14 to R17.
      - Power-down was thought to leave N0 to N3 floating for about 1 ms, so
        that leakage could set them and their recovery after PD could clock
        CLK4 and toggle W before EN, an 8 LSB error with HIT set.
-     - none
+     - not a fault
      - No change. While EN is low the bypass devices short every starving
        device, so the cells are plain inverters that hold the 0101 rest
        state through PD. Nodes float only while PD and EN are both high.

@@ -22,24 +22,37 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from spec/table.md of the `signoff run` that `.ci/run` made on a fresh clone of commit f52e41f (8 cores, 784 s for the whole of `.ci/run`). Every transistor figure comes from the schematics with estimated wire loads, because no block is drawn yet. The specification holds lsb and range on the extracted ring, so their extracted re-run stays open with the layout in signoff/pending, as do the rows of the model, the logic bench and the flow.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit a12142d (8 cores). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its lsb row at tt, slow_rc and fast_rc, and catches its planted fault.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lsb (T/8, twelve combinations) | at most 400 ps | 354.8 ps | ff, 85 C, 1.98 V | met on the schematic |
-| range (511 T, twelve combinations) | at least 1.0 us | 1.175 us | ff, -20 C, 1.62 V | met on the schematic |
-| startup (period error from period 2) | at most 1% | 0.79% | slow | met on the schematic |
-| conversion (six start-up conversions) | within 1.5 LSB | 0.83 LSB | tt | met on the schematic |
-| frame (photon near 750 ns) | within 1.5 LSB | 0.81 LSB | tt | met on the schematic |
-| active_current | at most 450 uA | 377.9 uA | tt | met on the schematic |
-| powerdown_current | at most 5 uA | 4.30 uA | fast | met on the schematic |
+| lsb (T/8, twenty combinations) | at most 400 ps | 348.8 ps | slow_rc, -20 C, 1.62 V | met, extracted |
+| range (511 T, twenty combinations) | at least 1.0 us | 1.189 us | slow, -20 C, 1.98 V | met, extracted |
+| startup (period error from period 2) | at most 1% | 0.27% | slow_rc | met, extracted |
+| conversion (six start-up conversions) | within 1.5 LSB | 0.67 LSB | slow | met, extracted |
+| frame (photon near 750 ns) | within 1.5 LSB | 0.12 LSB | tt | met, extracted |
+| active_current | at most 450 uA | 432.2 uA | tt | met, extracted |
+| powerdown_current | at most 5 uA | 3.93 uA | fast | met, extracted |
 | dnl (model) | within 0.6 LSB |  | slow | not built, pending |
 | inl (model, stretch) | within 1.0 LSB |  |  | not built |
 | agreement (model against transistors) | within 0.5 LSB |  | tt | not built, pending |
 | logic_bench, logic_reset | 0 failures, 0 unknowns |  |  | not built, pending |
 | setup_slack, hold_slack, route | no negative slack, 0 violations |  |  | not built, pending |
 
-The ring period over the twelve process, supply and temperature combinations of bench ring (bias and fine_core) lies between 2.30 and 2.84 ns, inside the window of 1.957 to 3.2 ns that the LSB and range limits leave.
+The project adds rows of its own, from the same run:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| startup_settle (period error from period 2) | at most 0.3% | 0.27% | slow_rc | met |
+| startup_drift (time error accumulated over periods 2 to 511) | at most 0.5 LSB | 0.18 LSB | slow | met |
+| frame_deep (photon near 750 ns) | within 1.5 LSB | 0.42 LSB | slow | met |
+| pd_clock_edges (clock edges between PD release and EN) | 0 | 0 | every corner | met |
+| pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 0.42 LSB | slow | met |
+| aperture_margin (S0 and S4 against the decoded phase boundaries) | at least 0.5 bin | 1.26 bin | fast_rc | met |
+| sampler_split (rising against falling flip) | at most 0.1 bin | 0.143 bin | tt | missed, pending |
+| bin_error (worst bin against T/8, ten mismatch draws) | at most 17% | 20.5% nominal | tt | missed, pending |
+
+The extracted ring period lies between 2.327 ns (slow, -20 C, 1.98 V) and 2.791 ns (slow_rc, -20 C, 1.62 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 257 ps or more for routed clock latency at every corner before the 0.5 bin margin is used. The two sampler rows pass on the schematic (split at most 0.067 bin over the five corners) and miss on the drawn core, whose samplers decide 70 to 90 ps after STOP with 3 to 10 fF of wire on their second-stage nets; the notes sampler-drawn-aperture and layout-sampler-coupling record the attempts.
 
 ## Using it
 

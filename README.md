@@ -49,10 +49,10 @@ The project adds rows of its own, from the same run:
 | pd_clock_edges (clock edges between PD release and EN) | 0 | 0 | every corner | met |
 | pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 0.42 LSB | slow | met |
 | aperture_margin (S0 and S4 against the decoded phase boundaries) | at least 0.5 bin | 1.26 bin | fast_rc | met |
-| sampler_split (rising against falling flip) | at most 0.1 bin | 0.143 bin | tt | missed, pending |
-| bin_error (worst bin against T/8, ten mismatch draws) | at most 17% | 20.5% nominal | tt | missed, pending |
+| sampler_split (rising against falling flip) | at most 0.1 bin | 0.181 bin | slow | missed at all five corners, pending |
+| bin_error (worst bin against T/8, ten mismatch draws at tt and at slow) | at most 17% | 41.8% | slow, draw 1 | missed, pending; draw 10 at slow gave no value |
 
-The extracted ring period lies between 2.327 ns (slow, -20 C, 1.98 V) and 2.791 ns (slow_rc, -20 C, 1.62 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 257 ps or more for routed clock latency at every corner before the 0.5 bin margin is used. The two sampler rows pass on the schematic (split at most 0.067 bin over the five corners) and miss on the drawn core, whose samplers decide 70 to 90 ps after STOP with 3 to 10 fF of wire on their second-stage nets; the design notes "sampler: late aperture on the drawn core" and "layout: sampler decisions pushed one way by coupling in the tile" record the attempts.
+The extracted ring period lies between 2.327 ns (slow, -20 C, 1.98 V) and 2.791 ns (slow_rc, -20 C, 1.62 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 257 ps or more for routed clock latency at every corner before the 0.5 bin margin is used. The two sampler rows pass on the schematic (split at most 0.067 bin over the five corners) and miss on the drawn core, whose samplers decide 70 to 90 ps after STOP at tt and 130 to 160 ps at slow with 3 to 10 fF of wire on their second-stage nets, and whose start cell passes N3's two edges to N0 unequally (bins 3 and 7); the design notes "sampler: late aperture on the drawn core" and "layout: sampler decisions pushed one way by coupling in the tile" record the attempts, and "ring: start cell unbalanced on the drawn core" the bin error.
 
 ## Using it
 

@@ -158,7 +158,8 @@ amended plan added R14 to R17.
        draws no current through the pair, so that rising and falling nodes
        flip at the same instant within 0.1 bin.
      - Row sampler_split on bench bins at every corner, and row bin_error
-       with ten mismatch draws at tt and slow.
+       with ten mismatch draws at tt and slow. Both hold on the schematic
+       and miss on the drawn core, so both are pending.
    * - R14
      - With the count selected on F[2], S4 with 150 ps of routing kept only
        0.57 bin to the start of phase 6 at slow, which left the sampler about

@@ -22,7 +22,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit a12142d (8 cores). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its lsb row at tt, slow_rc and fast_rc, and catches its planted fault.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit a12142d (8 cores, about 56 minutes for the whole of `.ci/run` while other simulations shared the machine, against the 30 minutes we aim at). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its lsb row at tt, slow_rc and fast_rc, and catches its planted fault.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|

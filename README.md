@@ -52,7 +52,7 @@ The project adds rows of its own, from the same run:
 | sampler_split (rising against falling flip) | at most 0.1 bin | 0.181 bin | slow | missed at all five corners, pending |
 | bin_error (worst bin against T/8, ten mismatch draws at tt and at slow) | at most 17% | 41.8% | slow, draw 1 | missed, pending; draw 10 at slow gave no value |
 
-The extracted ring period lies between 2.327 ns (slow, -20 C, 1.98 V) and 2.791 ns (slow_rc, -20 C, 1.62 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 257 ps or more for routed clock latency at every corner before the 0.5 bin margin is used. The two sampler rows pass on the schematic (split at most 0.067 bin over the five corners) and miss on the drawn core, whose samplers decide 70 to 90 ps after STOP at tt and 130 to 160 ps at slow with 3 to 10 fF of wire on their second-stage nets, and whose start cell passes N3's two edges to N0 unequally (bins 3 and 7); the design notes "sampler: late aperture on the drawn core" and "layout: sampler decisions pushed one way by coupling in the tile" record the attempts, and "ring: start cell unbalanced on the drawn core" the bin error.
+The extracted ring period lies between 2.327 ns (slow, -20 C, 1.98 V) and 2.791 ns (slow_rc, -20 C, 1.62 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 257 ps or more for routed clock latency at every corner before the 0.5 bin margin is used. The first double-tail sampler met sampler_split on the schematic (at most 0.067 bin over the five corners, before the layout) and both sampler rows miss on the drawn core, whose samplers decide 70 to 90 ps after STOP at tt and 130 to 160 ps at slow with 3 to 10 fF of wire on their second-stage nets, and whose start cell passes N3's two edges to N0 unequally (bins 3 and 7); the design notes "sampler: late aperture on the drawn core" and "layout: sampler decisions pushed one way by coupling in the tile" record the attempts, and "ring: start cell unbalanced on the drawn core" the bin error.
 
 ## Using it
 

@@ -3,7 +3,7 @@ ring: bias and fine_core started 300 ns after power-down release
 
 .param ten = 310n
 
-* Bias is not drawn, so its schematic comes in here.
+* fine_core's own configuration lists no bias, so its schematic comes in here.
 .include $ROOT/build/netlist/bias.spice
 
 * SUPPLY AND REFERENCE

@@ -98,7 +98,6 @@ def main(bench):
         "conversion": conversion,
         "frame": frame,
         "pdcycle": pdcycle,
-        "current": dict,
         "cpu": dict,
     }[bench]()
     figures["cpu_s"] = analysis_seconds(RUN / "run.log")

@@ -40,8 +40,15 @@ build/logic/chrono_logic.spice: build/logic/chrono_logic.json flow/netlist_spice
 test: all
 	python3 -m pytest -q -p no:cacheprovider tests
 
+# The configurations run side by side, each into its own log, printed when all are done.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 check: test
-	for config in signoff/*.toml; do case $$config in *.limits.toml) ;; *) signoff run $$config || exit 1;; esac; done
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do signoff run $$config > build/$$(basename $$config .toml).check.log 2>&1 & pids="$$pids $$!"; done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).check.log; done; \
+	exit $$status
 
 conversion: all
 	signoff sim signoff/foyer_chrono.toml frame --corner tt

@@ -1,5 +1,5 @@
 aperture: STOP times at which S0, S4 and the decoded phase boundaries flip, kit flops on the ring clocks
-.option num_threads=1
+.option num_threads=1 klu
 
 .param tstop=1
 .csparam vsup={vdd}
@@ -46,7 +46,7 @@ let half = vsup / 2
 set half = "$&half"
 
 * NODE CROSSINGS WITH STOP HELD LOW
-tran 5p 20n
+tran 5p 20n 0 10p
 meas tran t0 when v(xcore.n0)=$half rise=3
 meas tran tprev when v(xcore.n0)=$half rise=2
 meas tran t0f when v(xcore.n0)=$half fall=3
@@ -95,7 +95,7 @@ foreach target 1 2 3 4
     let mid = ($lo + $hi) / 2
     alterparam tstop = $&mid
     reset
-    tran 5p $tend
+    tran 5p $tend 0 10p
     if $target = 1
       meas tran level find v(s0) at=$probe
       let early = level gt $half

@@ -1,5 +1,5 @@
 aqc testbench, arming, quench and power-down over two frames
-.option num_threads=1
+.option num_threads=1 klu
 .include $ROOT/benches/spad.spice
 .param vdd=1.8
 

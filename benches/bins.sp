@@ -1,5 +1,5 @@
 bins: fine_core with its bias, sampler flips found by bisection of the STOP time
-.option num_threads=1
+.option num_threads=1 klu
 
 .param ten=0.2n tstop=1
 .csparam vhalf={vdd/2}
@@ -42,7 +42,7 @@ set wr_vecnames
 
 * FREE RUN, STOP HELD LOW
 * The period starts at N0's third rising crossing; its eight crossings are in phase order.
-tran 1p 18n 0 5p
+tran 1p 18n 0 10p
 rusage time
 wrdata bins_free.txt v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(vref)
 meas tran c0 when v(xcore.n0)=v(vref) rise=3 from=$&tenable
@@ -75,7 +75,7 @@ foreach boundary 1 2 3 4 5 6 7 8
     let tend = mid + 2n
     alterparam tstop = $&mid
     reset
-    tran 1p $&tend 0 5p
+    tran 1p $&tend 0 10p
     rusage time
     let mid = ($lo + $hi) / 2
     if $sampler = 0

@@ -1,6 +1,6 @@
 conversion: settled period, then six start-up conversions read out through the shift-out
-.option num_threads=1
-.param tpd=10n trec=20n ten=310n tenoff=2.25u tload=2.27u tpdon=2.46u tph=2.2u
+.option num_threads=1 klu
+.param tpd=10n trec=20n ten=310n tenoff=2.25u tload=2.27u tpdon=2.46u tph=0.95u
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/spice/channel.spice
@@ -14,17 +14,18 @@ set wr_singlescale
 set wr_vecnames
 
 * PERIOD, FIRST EDGE AND STOP DELAY
-tran 10p 2.25u 0 20p
+* Periods 33 to 160 give the settled period, as in bench ring.
+tran 10p 1u 0 20p
 rusage time
 let half = v(vsupply)[0]/2
 meas tran t_en when v(en)=$&half rise=1
 meas tran t_first when v(xchan.xcore.n0)=$&half rise=1
-meas tran t_256 when v(xchan.xcore.n0)=$&half rise=256
-meas tran t_512 when v(xchan.xcore.n0)=$&half rise=512
-meas tran t_photon when v(in)=0.1 rise=1 from=2.1u
-meas tran t_stop when v(xchan.stop)=$&half rise=1 from=2.1u
+meas tran t_33 when v(xchan.xcore.n0)=$&half rise=33
+meas tran t_161 when v(xchan.xcore.n0)=$&half rise=161
+meas tran t_photon when v(in)=0.1 rise=1 from=0.9u
+meas tran t_stop when v(xchan.stop)=$&half rise=1 from=0.9u
 wrdata conv_0.txt v(xchan.xcore.n0) v(en) v(xchan.stop) v(in)
-let period = (t_512 - t_256)/256
+let period = (t_161 - t_33)/128
 let stop_delay = t_stop - t_photon
 print period stop_delay
 

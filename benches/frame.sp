@@ -1,5 +1,5 @@
 frame: one photon deep in the range, read out and decoded against the measured stop time
-.option num_threads=1
+.option num_threads=1 klu
 .param tpd=10n trec=20n ten=310n tph=1.06u tenoff=1.11u tload=1.13u tpdon=1.32u
 
 .include $ROOT/benches/spad.spice

@@ -1,5 +1,5 @@
 pdcycle: power-down entered from a running gate, held 3 us, then the next gate read out
-.option num_threads=1
+.option num_threads=1 klu
 
 .include $ROOT/benches/spad.spice
 .include $ROOT/spice/channel.spice

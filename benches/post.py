@@ -16,6 +16,7 @@ from chrono.waves import (WaveError, conversion_errors, crossings, load_wrdata, 
 RUN = Path(os.environ["SIGNOFF_DIR"])
 VDD = float(os.environ["SIGNOFF_VDD"])
 LOAD_AFTER_EN = 20e-9     # the decks raise SLOAD 20 ns after EN falls
+RING_SETTLED = (33, 160)  # benches ring and conversion stop after 160 periods
 
 
 def columns(name, count):
@@ -30,15 +31,15 @@ def read_out(time, en, sdo):
     return decoder.decode(read_frame(time, sdo, t_load, VDD))
 
 
-def ring(name):
+def ring(name, settled_periods=(256, 511)):
     time, n0, en, *lines = columns(name, 5)
     vbn, vbp, vref = lines
-    return ring_figures(time, n0, en, VDD, vbn=vbn, vbp=vbp, vref=vref)
+    return ring_figures(time, n0, en, VDD, vbn=vbn, vbp=vbp, vref=vref, settled_periods=settled_periods)
 
 
 def conversion():
     time, n0, en, stop, photon = columns("conv_0.txt", 4)
-    period = ring_figures(time, n0, en, VDD)["period_ns"] * 1e-9
+    period = ring_figures(time, n0, en, VDD, settled_periods=RING_SETTLED)["period_ns"] * 1e-9
     lsb = period / 8
 
     codes, times = [], []
@@ -93,7 +94,7 @@ def pdcycle():
 
 def main(bench):
     figures = {
-        "ring": lambda: ring("ring_waves.txt"),
+        "ring": lambda: ring("ring_waves.txt", RING_SETTLED),
         "startup": lambda: ring("startup_waves.txt"),
         "conversion": conversion,
         "frame": frame,

@@ -1,5 +1,5 @@
 ring: bias and fine_core started 300 ns after power-down release
-.option num_threads=1
+.option num_threads=1 klu
 
 .param ten = 310n
 
@@ -36,7 +36,9 @@ CK4 CLK4 0 10f
 .save v(en) v(xcore.n0) v(vbn) v(vbp) v(vref) i(vsup)
 
 .control
-tran 2p 2.25u 0 20p
+* Periods 33 to 160 give the settled period (note bench-run-length), and 1 us
+* holds them up to 4.2 ns.
+tran 2p 1u 0 20p
 
 * EARLY POWER-DOWN CURRENT
 * Taken before PD falls and before the channel has settled, so it only compares designs.
@@ -45,7 +47,7 @@ let idle = -idle_avg*1e6
 echo "idle_ua = $&idle"
 
 * RUNNING SUPPLY CURRENT
-meas tran supply_avg avg i(vsup) from=1.31u to=1.51u
+meas tran supply_avg avg i(vsup) from=0.75u to=0.95u
 let supply = -supply_avg*1e6
 echo "supply_ua = $&supply"
 

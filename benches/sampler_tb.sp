@@ -1,5 +1,5 @@
 sampler testbench
-.option num_threads=1
+.option num_threads=1 klu
 .option reltol=1e-5 vntol=1e-9 abstol=1e-15 method=gear
 
 .csparam vsup={vdd}

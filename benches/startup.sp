@@ -1,5 +1,5 @@
 startup: whole channel, EN 300 ns after PD release, 520 ring periods
-.option num_threads=1
+.option num_threads=1 klu
 .param tpd=10n trec=20n ten=310n tph=5u tenoff=2.25u tload=2.27u tpdon=2.46u
 
 .include $ROOT/benches/spad.spice

@@ -1,5 +1,5 @@
 supply: active current of the whole channel with the logic on kit cells
-.option num_threads=1
+.option num_threads=1 klu
 .param tpd=10n trec=20n ten=310n tph=5u tenoff=600n tload=700n tpdon=900n
 
 .include $ROOT/benches/spad.spice

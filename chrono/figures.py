@@ -8,17 +8,22 @@ FRAME_BITS = decoder.FRAME_BITS
 SCLK_PERIOD = 10e-9
 
 
-def ring_figures(time, n0, en, vdd, vbn=None, vbp=None, vref=None):
-    """Period figures of a ring started by EN, with bias-line deviations over periods 2 to 7."""
+def ring_figures(time, n0, en, vdd, vbn=None, vbp=None, vref=None, settled_periods=(256, 511)):
+    """Period figures of a ring started by EN, with bias-line deviations over periods 2 to 7.
+
+    The settled period is the mean over settled_periods (counted from 1), and the period
+    error and drift are judged from period 2 to the last of them.
+    """
+    first, last = settled_periods
     t_en = crossings(time, en, vdd / 2, "rise")
     if len(t_en) != 1:
         raise WaveError(f"expected one EN rise, found {len(t_en)}")
     rises = crossings(time, n0, vdd / 2, "rise")
     rises = rises[rises > t_en[0]]
     period_list = periods(rises)
-    settled = settled_period(period_list)
-    error, worst = worst_period_error(period_list, settled)
-    drift, drift_worst = drift_integral(period_list, settled)
+    settled = settled_period(period_list, first, last)
+    error, worst = worst_period_error(period_list, settled, 2, last)
+    drift, drift_worst = drift_integral(period_list, settled, 2, last)
     result = {
         "period_ns": settled * 1e9,
         "lsb_ps": settled / 8 * 1e12,
@@ -33,7 +38,7 @@ def ring_figures(time, n0, en, vdd, vbn=None, vbp=None, vref=None):
         result["vref_error_mv"] = (np.interp(t_en[0], time, vref) - vdd / 2) * 1e3
     for name, line in (("vbn", vbn), ("vbp", vbp)):
         if line is not None:
-            result[f"{name}_dev_mv"] = line_deviation(time, line, rises) * 1e3
+            result[f"{name}_dev_mv"] = line_deviation(time, line, rises, late=settled_periods) * 1e3
     return result
 
 

@@ -67,6 +67,26 @@ def test_ring_figures_need_one_en_rise_and_512_periods():
         ring_figures(time, n0, en, VDD)
 
 
+def test_ring_figures_short_window():
+    # periods 200 on are 1% long, outside a window of periods 33 to 160
+    time, n0, en = ring_wave(count=260, stretch={k: 1.01 for k in range(200, 261)})
+    result = ring_figures(time, n0, en, VDD, settled_periods=(33, 160))
+    assert result["period_ns"] == pytest.approx(2.5, abs=2e-4)
+    assert result["range_us"] == pytest.approx(1.2775, abs=1e-4)
+    with pytest.raises(WaveError):
+        ring_figures(time, n0, en, VDD)
+    time, n0, en = ring_wave(count=150)
+    with pytest.raises(WaveError):
+        ring_figures(time, n0, en, VDD, settled_periods=(33, 160))
+
+
+def test_ring_figures_short_window_sees_a_long_period():
+    time, n0, en = ring_wave(count=170, stretch={1: 1.5, 100: 1.01})
+    result = ring_figures(time, n0, en, VDD, settled_periods=(33, 160))
+    assert result["period_error_pct"] == pytest.approx(1.0, abs=0.05)
+    assert result["worst_period"] == 100
+
+
 def test_line_deviation_sees_early_step():
     time, n0, en = ring_wave()
     rises = np.array([300.2e-9 + k * 2.5e-9 for k in range(530)])

@@ -68,7 +68,7 @@ The whole check, which is also what CI runs through `.ci/run`:
 
 `make layout` draws fine_core into build/layout/fine_core.gds from layout/fine_core.tcl, which places the kit's device generators and wires them, and `make layout-png` renders doc/layout.png. The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, and writes doc/crossings.md. The design notes in doc/notes record each design failure met so far, with its cause and fix.
 
-`make check` builds the netlists and the logic, runs the pytest tests, then `signoff run` on each configuration in signoff/. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
+`make check` builds the netlists, the logic and the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/, side by side, and prints their logs when both are done. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 
 ## Frame
 

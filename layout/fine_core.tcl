@@ -183,14 +183,14 @@ proc centre {name} {
     return [dict get $dev($name) y]
 }
 
-proc stage_devices {k X wp nfp wn} {
+proc stage_devices {k X wp nfp wn nfn} {
     global row
     device MPS$k pfet_01v8 $wp 0.5 $nfp [expr {$X + 0.63 + $nfp * 0.395}] [expr {$row(mps) + $wp / 2.0}] bottom
     device MPW$k pfet_01v8_lvt 3 0.35 1 [expr {$X + 4.2}] [expr {$row(p) + 1.5}] bottom
     device MPR$k pfet_01v8 0.42 0.15 1 [expr {$X + 5.7}] [expr {$row(p) + 2.79}] bottom
     device MNW$k nfet_01v8_lvt 3 0.15 1 [expr {$X + 4.2}] [expr {$row(n) + 1.5}] top
     device MNR$k nfet_01v8 0.42 0.15 1 [expr {$X + 5.7}] [expr {$row(n) + 0.21}] top
-    device MNS$k nfet_01v8 $wn 0.5 3 [expr {$X + 2.0}] [expr {$row(mns) + $wn / 2.0}] bottom
+    device MNS$k nfet_01v8 $wn 0.5 $nfn [expr {$X + 2.0}] [expr {$row(mns) + $wn / 2.0}] bottom
     for {set i 0} {$i <= $nfp} {incr i 2} { strap MPS$k $i [expr {$row(vdd) - 0.1}] }
     strap MPR$k 1 [expr {$row(vdd) - 0.1}]
     strap MNR$k 1 0.4
@@ -208,7 +208,7 @@ proc stage_devices {k X wp nfp wn} {
 
     # Q: starving drains, switch source and bypass
     set top [edge MNS$k top]
-    foreach i {1 3} {
+    for {set i 1} {$i <= $nfn} {incr i 2} {
         set x [tapcol MNS$k $i [expr {$top - 0.3}]]
         m2 $x [expr {$top - 0.3}] $x $row(qline)
     }
@@ -218,16 +218,16 @@ proc stage_devices {k X wp nfp wn} {
 
     # VSS of the starving NMOS
     set bottom [edge MNS$k bottom]
-    foreach i {0 2} {
+    for {set i 0} {$i <= $nfn} {incr i 2} {
         set x [tapcol MNS$k $i [expr {$bottom + 0.3}]]
         m2 $x [expr {$bottom + 0.3}] $x $row(vss)
         via1 $x $row(vss)
     }
 }
 
-proc stage {k X wp nfp wn input output} {
+proc stage {k X wp nfp wn nfn input output} {
     global row track
-    stage_devices $k $X $wp $nfp $wn
+    stage_devices $k $X $wp $nfp $wn $nfn
 
     # Bias and enable
     lassign [gate MPS$k bottom [offset MPS$k 2]] x y
@@ -257,7 +257,7 @@ proc stage {k X wp nfp wn input output} {
 # Dummy stage: the same devices with every terminal on its own rail
 proc stage_dummy {k X} {
     global row
-    stage_devices $k $X 4.605 6 2.51
+    stage_devices $k $X 3.545 6 2.89 3
     set x [expr {$X + 4.9}]
 
     # P tied to VDD through the bypass
@@ -728,6 +728,19 @@ proc sampler {k X} {
             m4 [expr {$X + $x}] [tcl::mathfunc::min {*}$ys] [expr {$X + $x}] [tcl::mathfunc::max {*}$ys]
         }
     }
+
+    # VSS shields on both sides, shared with the next tile, so that no
+    # sampler's DIN or ON faces its neighbour's DIP or OP. They stop below the
+    # node stub and above the CLKB lines, which shield the bottom rows.
+    global sampler_pad
+    set top [expr {$sampler_pad - 0.75}]
+    set bottom [expr {[tcl::mathfunc::max {*}$sampler_reach($k,CLKB)] + 0.8}]
+    foreach x {-0.6 6.2} {
+        m4 [expr {$X + $x}] $top [expr {$X + $x}] $bottom
+        via1 [expr {$X + $x}] $rail2
+        via2 [expr {$X + $x}] $rail2
+        via3 [expr {$X + $x}] $rail2
+    }
 }
 
 # TOP CELL
@@ -740,11 +753,11 @@ for {set i 0} {$i < $tiles} {incr i} { lappend xs [expr {$i * $pitch}] }
 lassign $xs xleft x0 xstart x1 x3 x2 xright
 
 stage_dummy L $xleft
-stage 0 $x0 6.16 5 2.9 B A
+stage 0 $x0 4.805 5 2.72 4 B A
 start_block $xstart
-stage 1 $x1 4.605 6 2.51 A A
-stage 3 $x3 4.605 6 2.51 B C
-stage 2 $x2 4.605 6 2.51 A B
+stage 1 $x1 3.545 6 2.89 3 A A
+stage 3 $x3 3.545 6 2.89 3 B C
+stage 2 $x2 3.545 6 2.89 3 A B
 stage_dummy R $xright
 
 # NODE TRACKS
@@ -784,9 +797,77 @@ foreach X [list $x3 $x2] { m4 [expr {$X + $clock}] $branch [expr {$X + $clock}] 
 m4 [expr {$x3 + $clock}] $low [expr {$x2 + $clock}] $low
 m4 $left $branch $left $trunk $right $trunk $right $low
 
+# STOP DRIVER
+# The NAND of STOP and EN and the clock inverter sit under the root, so the
+# inverter's output climbs straight onto the trunk. NMOS hang below a VSS
+# rail, PMOS stand on a VDD rail, and the gates meet between the rows. The
+# inverter is two single-finger halves either side of its output line.
+set driver_vss [expr {$trunk - 1.4}]
+set ntop [expr {$driver_vss - 0.64}]
+set nbottom [expr {$ntop - 5.0}]
+set ptop [expr {$nbottom - 2.6}]
+set driver_vdd [expr {$ptop - 10.0 - 0.64}]
+set gates [expr {$nbottom - 1.2}]
+set xen [expr {$root - 4.4}]
+set xstop [expr {$root - 3.0}]
+set xnand [expr {$root - 2.2}]
+device MDN2 nfet_01v8 4 0.15 1 $xen [expr {$ntop - 2.0}] bottom
+device MDN1 nfet_01v8 4 0.15 1 $xstop [expr {$ntop - 2.0}] bottom
+device MDP2 pfet_01v8 3 0.15 1 $xen [expr {$ptop - 1.5}] top
+device MDP1 pfet_01v8 3 0.15 1 $xstop [expr {$ptop - 1.5}] top
+foreach {half dx} {A -0.7 B 0.7} {
+    device MDNI$half nfet_01v8 5 0.15 1 [expr {$root + $dx}] [expr {$ntop - 2.5}] bottom
+    device MDPI$half pfet_01v8 10 0.15 1 [expr {$root + $dx}] [expr {$ptop - 5.0}] top
+}
+foreach {name i} {MDN2 0 MDNIA 0 MDNIB 1} { strap $name $i [expr {$driver_vss - 0.1}] }
+foreach {name i} {MDP2 0 MDP1 1 MDPIA 0 MDPIB 1} { strap $name $i [expr {$driver_vdd + 0.1}] }
+
+# Gates: EN and STOP on the NAND, the NAND output on the inverter
+foreach {n p} {MDN2 MDP2 MDN1 MDP1 MDNIA MDPIA MDNIB MDPIB} {
+    lassign [gate $n bottom] xa ya
+    lassign [gate $p top] xb yb
+    m2 $xa $ya $xb $yb
+}
+
+# NAND series node and output
+set ny [centre MDN1]
+tapcol MDN2 1 $ny
+tapcol MDN1 0 $ny
+m2 [column MDN2 1] $ny [column MDN1 0] $ny
+set py [centre MDP1]
+tapcol MDP2 1 $py
+tapcol MDP1 0 $py
+tapcol MDN1 1 $ny
+m2 [column MDP2 1] $py $xnand $py $xnand $ny [column MDN1 1] $ny
+foreach x [list $xnand [expr {$root - 0.7}] [expr {$root + 0.7}]] { via2 $x $gates }
+m3 $xnand $gates [expr {$root + 0.7}] $gates
+
+# Clock output onto the trunk
+foreach {n p i} {MDNIA MDPIA 1 MDNIB MDPIB 0} {
+    tapcol $n $i [centre $n]
+    tapcol $p $i [centre $p]
+}
+foreach name {MDNI MDPI} {
+    m2 [column ${name}A 1] [centre ${name}A] [column ${name}B 0] [centre ${name}A]
+}
+m2 $root [centre MDPIA] $root $trunk
+via2 $root $trunk
+via3 $root $trunk
+
+# EN from its row line: metal4 down to the STOP branch, then metal3 under the
+# tree to the NAND. The line drops between the end of track C and the
+# start cell's X, so that it crosses no node but N0.
+set xline [expr {$xstart + 2.85}]
+set turn [expr {$branch + 0.9}]
+via3 $xline $row(en)
+m4 $xline $row(en) $xline $turn
+via3 $xline $turn
+m3 $xline $turn $xline $gates $xen $gates
+via2 $xen $gates
+
 # RAILS, WELLS AND TRACKS
 set outer [expr {$width + 1.2}]
-foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 p $rail2 n $rail3 p $rail4] {
+foreach {kind y} [list n $row(vdd) p $row(vss) n -9.26 p $rail0 n $rail1 p $rail2 n $rail3 p $rail4 p $driver_vss n $driver_vdd] {
     rail $kind -1.2 $outer $y
     set supply [expr {$kind eq "n" ? "VDD" : "VSS"}]
     lappend rails($supply) $y
@@ -803,6 +884,7 @@ rect nwell -1.5 [expr {$row(p) - 0.8}] [expr {$width + 1.5}] [expr {$row(vdd) + 
 rect nwell -1.5 -9.9 [expr {$width + 1.5}] -4.2
 rect nwell -1.5 [expr {$rail1 - 1.6}] [expr {$width + 1.5}] [expr {$rail1 + 0.6}]
 rect nwell -1.5 [expr {$rail3 - 4.2}] [expr {$width + 1.5}] [expr {$rail3 + 2.2}]
+rect nwell -1.5 [expr {$driver_vdd - 0.6}] [expr {$width + 1.5}] [expr {$ptop + 1.2}]
 foreach name {vbn enb en vbp} {
     wire metal3 0.4 0 $row($name) $xright $row($name)
 }
@@ -824,7 +906,7 @@ port VBN metal3 0.3 $row(vbn)
 port VBP metal3 0.3 $row(vbp)
 port CLK0 metal2 [expr {$xleft + 0.6}] -4.0
 port CLK4 metal2 [expr {$xleft + 3.0}] -4.0
-port STOP metal4 $root $trunk
+port STOP metal2 $xstop $gates
 port VREF metal3 [expr {$x0 - 0.5}] $ref_track
 foreach k {0 1 2 3} {
     port F$k metal4 [expr {[set x$k] + $tile + $vertical(F)}] [lindex $sampler_reach($k,F) 0]

@@ -40,12 +40,12 @@ C {devices/lab_pin.sym} 1120 230 0 0 {name=l14 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 200 0 0 {name=l15 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 1120 200 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {EN series device, wide to stay out of the delay} 1020 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MPS0 W=30.8 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 200 0 0 {name=MPS0 W=24.025 L=0.5 nf=5 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 170 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 230 0 0 {name=l18 sig_type=std_logic lab=P0}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l19 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1420 200 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {trimmed for one stage delay with the NAND} 1320 250 0 0 0.2 0.2 {}
+T {trimmed on the drawn core: N0 edges one stage delay after N3 with the NAND} 1320 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 200 0 0 {name=MPW0 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 170 0 0 {name=l21 sig_type=std_logic lab=P0}
 C {devices/lab_pin.sym} 1720 230 0 0 {name=l22 sig_type=std_logic lab=N0}
@@ -58,12 +58,12 @@ C {devices/lab_pin.sym} 2020 230 0 0 {name=l26 sig_type=std_logic lab=Q0}
 C {devices/lab_pin.sym} 1980 200 0 0 {name=l27 sig_type=std_logic lab=X}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {lvt switch as in the stages} 1920 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MNS0 W=8.7 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=MNS0 W=10.88 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2320 170 0 0 {name=l29 sig_type=std_logic lab=Q0}
 C {devices/lab_pin.sym} 2320 230 0 0 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l31 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2320 200 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {trimmed for one stage delay with the NAND} 2220 250 0 0 0.2 0.2 {}
+T {trimmed on the drawn core: N0 edges one stage delay after N3 with the NAND} 2220 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MNL3 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2620 170 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 230 0 0 {name=l34 sig_type=std_logic lab=VSS}
@@ -71,12 +71,12 @@ C {devices/lab_pin.sym} 2580 200 0 0 {name=l35 sig_type=std_logic lab=N3}
 C {devices/lab_pin.sym} 2620 200 0 0 {name=l36 sig_type=std_logic lab=VSS}
 T {gate load that evens N3 with the other nodes} 2520 250 0 0 0.2 0.2 {}
 T {STARVED STAGES} 200 320 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MPS1 W=27.63 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=MPS1 W=21.27 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 470 0 0 {name=l37 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 530 0 0 {name=l38 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l39 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 220 500 0 0 {name=l40 sig_type=std_logic lab=VDD}
-T {4.6x the VBP diode, sets rise slew} 120 550 0 0 0.2 0.2 {}
+T {3.5x the VBP diode, rise delay equal to fall on the drawn core} 120 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 500 0 0 {name=MPW1 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 470 0 0 {name=l41 sig_type=std_logic lab=P1}
 C {devices/lab_pin.sym} 520 530 0 0 {name=l42 sig_type=std_logic lab=N1}
@@ -89,18 +89,18 @@ C {devices/lab_pin.sym} 820 530 0 0 {name=l46 sig_type=std_logic lab=Q1}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l47 sig_type=std_logic lab=N0}
 C {devices/lab_pin.sym} 820 500 0 0 {name=l48 sig_type=std_logic lab=VSS}
 T {lvt and wide so it never limits at ss, -20 C, 1.62 V} 720 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MNS1 W=7.53 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 500 0 0 {name=MNS1 W=8.67 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1120 470 0 0 {name=l49 sig_type=std_logic lab=Q1}
 C {devices/lab_pin.sym} 1120 530 0 0 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1080 500 0 0 {name=l51 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1120 500 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {3.8x the VBN diode, sets fall slew} 1020 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MPS2 W=27.63 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {4.4x the VBN diode, fall delay equal to rise on the drawn core} 1020 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 500 0 0 {name=MPS2 W=21.27 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 470 0 0 {name=l53 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1420 530 0 0 {name=l54 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l55 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1420 500 0 0 {name=l56 sig_type=std_logic lab=VDD}
-T {4.6x the VBP diode, sets rise slew} 1320 550 0 0 0.2 0.2 {}
+T {3.5x the VBP diode, rise delay equal to fall on the drawn core} 1320 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 500 0 0 {name=MPW2 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 470 0 0 {name=l57 sig_type=std_logic lab=P2}
 C {devices/lab_pin.sym} 1720 530 0 0 {name=l58 sig_type=std_logic lab=N2}
@@ -113,18 +113,18 @@ C {devices/lab_pin.sym} 2020 530 0 0 {name=l62 sig_type=std_logic lab=Q2}
 C {devices/lab_pin.sym} 1980 500 0 0 {name=l63 sig_type=std_logic lab=N1}
 C {devices/lab_pin.sym} 2020 500 0 0 {name=l64 sig_type=std_logic lab=VSS}
 T {lvt and wide so it never limits at ss, -20 C, 1.62 V} 1920 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=MNS2 W=7.53 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=MNS2 W=8.67 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2320 470 0 0 {name=l65 sig_type=std_logic lab=Q2}
 C {devices/lab_pin.sym} 2320 530 0 0 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2280 500 0 0 {name=l67 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 2320 500 0 0 {name=l68 sig_type=std_logic lab=VSS}
-T {3.8x the VBN diode, sets fall slew} 2220 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MPS3 W=27.63 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {4.4x the VBN diode, fall delay equal to rise on the drawn core} 2220 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 500 0 0 {name=MPS3 W=21.27 L=0.5 nf=6 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2620 470 0 0 {name=l69 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2620 530 0 0 {name=l70 sig_type=std_logic lab=P3}
 C {devices/lab_pin.sym} 2580 500 0 0 {name=l71 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 2620 500 0 0 {name=l72 sig_type=std_logic lab=VDD}
-T {4.6x the VBP diode, sets rise slew} 2520 550 0 0 0.2 0.2 {}
+T {3.5x the VBP diode, rise delay equal to fall on the drawn core} 2520 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2900 500 0 0 {name=MPW3 W=3 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2920 470 0 0 {name=l73 sig_type=std_logic lab=P3}
 C {devices/lab_pin.sym} 2920 530 0 0 {name=l74 sig_type=std_logic lab=N3}
@@ -137,12 +137,12 @@ C {devices/lab_pin.sym} 220 830 0 0 {name=l78 sig_type=std_logic lab=Q3}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l79 sig_type=std_logic lab=N2}
 C {devices/lab_pin.sym} 220 800 0 0 {name=l80 sig_type=std_logic lab=VSS}
 T {lvt and wide so it never limits at ss, -20 C, 1.62 V} 120 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MNS3 W=7.53 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=MNS3 W=8.67 L=0.5 nf=3 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 520 770 0 0 {name=l81 sig_type=std_logic lab=Q3}
 C {devices/lab_pin.sym} 520 830 0 0 {name=l82 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 800 0 0 {name=l83 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 520 800 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {3.8x the VBN diode, sets fall slew} 420 850 0 0 0.2 0.2 {}
+T {4.4x the VBN diode, fall delay equal to rise on the drawn core} 420 850 0 0 0.2 0.2 {}
 T {REST STATE} 200 920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MPEN W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l85 sig_type=std_logic lab=VDD}

@@ -804,17 +804,17 @@ m4 $left $branch $left $trunk $right $trunk $right $low
 # inverter is two single-finger halves either side of its output line.
 set driver_vss [expr {$trunk - 1.4}]
 set ntop [expr {$driver_vss - 0.64}]
-set nbottom [expr {$ntop - 5.0}]
+set nbottom [expr {$ntop - 8.0}]
 set ptop [expr {$nbottom - 2.6}]
 set driver_vdd [expr {$ptop - 10.0 - 0.64}]
 set gates [expr {$nbottom - 1.2}]
 set xen [expr {$root - 4.4}]
 set xstop [expr {$root - 3.0}]
 set xnand [expr {$root - 2.2}]
-device MDN2 nfet_01v8 4 0.15 1 $xen [expr {$ntop - 2.0}] bottom
-device MDN1 nfet_01v8 4 0.15 1 $xstop [expr {$ntop - 2.0}] bottom
-device MDP2 pfet_01v8 3 0.15 1 $xen [expr {$ptop - 1.5}] top
-device MDP1 pfet_01v8 3 0.15 1 $xstop [expr {$ptop - 1.5}] top
+device MDN2 nfet_01v8 8 0.15 1 $xen [expr {$ntop - 4.0}] bottom
+device MDN1 nfet_01v8 8 0.15 1 $xstop [expr {$ntop - 4.0}] bottom
+device MDP2 pfet_01v8 4.5 0.15 1 $xen [expr {$ptop - 2.25}] top
+device MDP1 pfet_01v8 4.5 0.15 1 $xstop [expr {$ptop - 2.25}] top
 foreach {half dx} {A -0.7 B 0.7} {
     device MDNI$half nfet_01v8 5 0.15 1 [expr {$root + $dx}] [expr {$ntop - 2.5}] bottom
     device MDPI$half pfet_01v8 10 0.15 1 [expr {$root + $dx}] [expr {$ptop - 5.0}] top

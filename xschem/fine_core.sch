@@ -61,30 +61,30 @@ C {devices/lab_pin.sym} 600 530 0 0 {name=l35 lab=VSS}
 T {one sampler per node, same orientation, so every node sees the same input load} 700 -560 0 0 0.2 0.2 {}
 T {STOP DRIVER} -700 700 0 0 0.4 0.4 {}
 T {the samplers decide only while STOP and EN are high, so their second-stage tails are off in power-down} -700 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -600 850 0 0 {name=MDP1 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -600 850 0 0 {name=MDP1 W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -580 820 0 0 {name=l100 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -580 880 0 0 {name=l101 sig_type=std_logic lab=STOPN}
 C {devices/lab_pin.sym} -620 850 0 0 {name=l102 sig_type=std_logic lab=STOP}
 C {devices/lab_pin.sym} -580 850 0 0 {name=l103 sig_type=std_logic lab=VDD}
 T {NAND pull-up} -680 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 850 0 0 {name=MDP2 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} -300 850 0 0 {name=MDP2 W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} -280 820 0 0 {name=l104 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -280 880 0 0 {name=l105 sig_type=std_logic lab=STOPN}
 C {devices/lab_pin.sym} -320 850 0 0 {name=l106 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} -280 850 0 0 {name=l107 sig_type=std_logic lab=VDD}
 T {NAND pull-up} -380 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MDN1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MDN1 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 20 820 0 0 {name=l108 sig_type=std_logic lab=STOPN}
 C {devices/lab_pin.sym} 20 880 0 0 {name=l109 sig_type=std_logic lab=DS}
 C {devices/lab_pin.sym} -20 850 0 0 {name=l110 sig_type=std_logic lab=STOP}
 C {devices/lab_pin.sym} 20 850 0 0 {name=l111 sig_type=std_logic lab=VSS}
-T {series pair twice the PMOS, fast STOPN fall} -80 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MDN2 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {series pair, sized for the STOP delay at ss, 1.62 V} -80 900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 850 0 0 {name=MDN2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 820 0 0 {name=l112 sig_type=std_logic lab=DS}
 C {devices/lab_pin.sym} 320 880 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l114 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 320 850 0 0 {name=l115 sig_type=std_logic lab=VSS}
-T {series pair twice the PMOS, fast STOPN fall} 220 900 0 0 0.2 0.2 {}
+T {series pair, sized for the STOP delay at ss, 1.62 V} 220 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 850 0 0 {name=MDPI W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 820 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l117 sig_type=std_logic lab=STOPG}

@@ -801,12 +801,13 @@ m4 $left $branch $left $trunk $right $trunk $right $low
 # The NAND of STOP and EN and the clock inverter sit under the root, so the
 # inverter's output climbs straight onto the trunk. NMOS hang below a VSS
 # rail, PMOS stand on a VDD rail, and the gates meet between the rows. The
-# inverter is two single-finger halves either side of its output line.
+# inverter is two single-finger halves either side of its output line. Its
+# PMOS is high-threshold because it is off through power-down.
 set driver_vss [expr {$trunk - 1.4}]
 set ntop [expr {$driver_vss - 0.64}]
 set nbottom [expr {$ntop - 8.0}]
 set ptop [expr {$nbottom - 2.6}]
-set driver_vdd [expr {$ptop - 10.0 - 0.64}]
+set driver_vdd [expr {$ptop - 14.0 - 0.64}]
 set gates [expr {$nbottom - 1.2}]
 set xen [expr {$root - 4.4}]
 set xstop [expr {$root - 3.0}]
@@ -817,7 +818,7 @@ device MDP2 pfet_01v8 4.5 0.15 1 $xen [expr {$ptop - 2.25}] top
 device MDP1 pfet_01v8 4.5 0.15 1 $xstop [expr {$ptop - 2.25}] top
 foreach {half dx} {A -0.7 B 0.7} {
     device MDNI$half nfet_01v8 5 0.15 1 [expr {$root + $dx}] [expr {$ntop - 2.5}] bottom
-    device MDPI$half pfet_01v8 10 0.15 1 [expr {$root + $dx}] [expr {$ptop - 5.0}] top
+    device MDPI$half pfet_01v8_hvt 14 0.15 1 [expr {$root + $dx}] [expr {$ptop - 7.0}] top
 }
 foreach {name i} {MDN2 0 MDNIA 0 MDNIB 1} { strap $name $i [expr {$driver_vss - 0.1}] }
 foreach {name i} {MDP2 0 MDP1 1 MDPIA 0 MDPIB 1} { strap $name $i [expr {$driver_vdd + 0.1}] }

@@ -85,12 +85,12 @@ C {devices/lab_pin.sym} 320 880 0 0 {name=l113 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 850 0 0 {name=l114 sig_type=std_logic lab=EN}
 C {devices/lab_pin.sym} 320 850 0 0 {name=l115 sig_type=std_logic lab=VSS}
 T {series pair, sized for the STOP delay at ss, 1.62 V} 220 900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 850 0 0 {name=MDPI W=20 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 850 0 0 {name=MDPI W=28 L=0.15 nf=2 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 620 820 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l117 sig_type=std_logic lab=STOPG}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l118 sig_type=std_logic lab=STOPN}
 C {devices/lab_pin.sym} 620 850 0 0 {name=l119 sig_type=std_logic lab=VDD}
-T {drives the four-sampler tree, about 100 fF with its gates} 520 900 0 0 0.2 0.2 {}
+T {high-threshold, off through power-down; drives the four-sampler tree, about 100 fF with its gates} 520 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=MDNI W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 820 0 0 {name=l120 sig_type=std_logic lab=STOPG}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l121 sig_type=std_logic lab=VSS}

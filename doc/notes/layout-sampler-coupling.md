@@ -54,3 +54,31 @@ Runs on the fifth cut:
 | `signoff run signoff/fine_core.toml --only drc,lvs,pex,faults` | drc, lvs, pex and faults pass, area 4049 um^2 |
 | `signoff sim signoff/fine_core.toml ring --corner tt` | period_ns = 2.6166 (lsb 327.1 ps, supply 268.5 uA), against 2.5917 ns on the fourth cut |
 | sampler check on the extracted core at tt | five of seven STOP times correct, table above |
+
+## Neighbouring tiles
+
+The resized tile (commit cebdffa) still missed sampler_split at tt (bench bins: 0.139 bin, sampler 2 worst with a 44 ps split against 12.5 ps for the other three). The samplers under stages 1, 3 and 2 sit in neighbouring tiles, so each tile's DIP and OP lines faced the next tile's DIN and ON lines across 2.3 um with nothing between them above the CLKB rows. `signoff extract signoff/fine_core.toml fine_core` gave 0.647 fF from sampler 3's DIP to sampler 2's DIN and 1.083 fF from sampler 3's OP to sampler 2's ON, and the same between samplers 1 and 3. All four samplers fire together, and a sampler's DIP falls at a rate set by its own node, so sampler 2's reference side was pushed by N3, whose level differs between N2's rising and falling crossings. With every coupling between two samplers moved to ground in a copy of the extracted netlist, and a STOP driver added to it, bench bins at tt gave split_bins = 0.050, against 0.139 with the same driver and the coupling in place.
+
+Fix: a VSS line on metal4 runs down each side of every tile, on the tile's edge, so that neighbouring tiles share one. It starts 0.75 um below the node stub's landing and stops 0.8 um above the CLKB lines, which shield the bottom rows themselves, and it is tied to the VSS rail of the second stage. Samplers 0 and 1, which have no neighbour on one side, get the same lines, so that the four tiles stay equal.
+
+| Pair | Commit cebdffa | With the shields |
+|---|---|---|
+| sampler 3 DIP to sampler 2 DIN | 0.647 fF | 0.364 fF |
+| sampler 3 OP to sampler 2 ON | 1.083 fF | 0.339 fF |
+| CLKB to CLKB of the next tile | 0.755 fF | 0.755 fF |
+| OP / ON total, sampler 0 | 9.2 / 9.7 fF | 10.0 / 10.5 fF |
+| DIP / DIN total, sampler 0 | 3.3 / 3.3 fF | 3.6 / 3.7 fF |
+
+The rest of the coupling between neighbours runs on the metal2 and metal3 levels of the rows, below the shield. The CLKB coupling is common to all four samplers and does not move a decision.
+
+split_bins of bench bins (`signoff sim signoff/foyer_chrono.toml bins --corner CORNER --samples 0`), each with the STOP driver of the note "sampler: late aperture on the drawn core" from commit 62802a2 on:
+
+| Corner | cebdffa | 62802a2 | b626b6b |
+|---|---|---|---|
+| tt | 0.139 | 0.099 | 0.099 |
+| slow | | 0.146 | 0.155 |
+| fast | | 0.064 | 0.055 |
+
+The CI run on commit a12142d read 0.110 to 0.181 bin over the five corners.
+
+The 62802a2 runs were made on the working copy just before that commit, whose EN line to the driver also crossed N3 (0.05 fF more on N3). At tt the worst sampler is still sampler 2 (rising and falling offsets 31 ps apart), which keeps about half of its old coupling to sampler 3. At slow all four samplers share an offset of their own, which the shields do not touch (note "sampler: late aperture on the drawn core").

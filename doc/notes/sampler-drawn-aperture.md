@@ -26,3 +26,55 @@ Bench bins on the resized core at tt (`signoff sim signoff/foyer_chrono.toml bin
 | delay_ps_0 to 3 | 84.7, 88.6, 67.2, 72.0 ps | |
 | offset_ps_0 to 3 | 7.8, -5.9, 23.4, 8.8 ps | |
 | period_ns | 2.623 | 2.43 to 2.78 |
+
+## STOP driver
+
+STOP reached the four samplers through the bench's 500 Ohm (or the aqc) into about 43 fF of tree and the clock gates of four samplers, so its edge at the samplers took about 100 ps, and STOP stayed high through power-down with every sampler holding a decision and its second-stage tail on. fine_core now clocks its samplers from its own driver at the root of the STOP tree, so the tree and the four samplers still see equal wire:
+
+| Device | Size | Reason |
+|---|---|---|
+| MDP1, MDP2 | 4.5 um | NAND pull-ups on STOP and EN |
+| MDN1, MDN2 | 8 um each, in series | NAND pull-down, sized for the STOP delay at ss, 1.62 V |
+| MDPI | 28 um, hvt, two 14 um halves | drives the tree and the samplers' clock gates, about 100 fF; high-threshold because it is off through power-down |
+| MDNI | 10 um, two 5 um halves | about the PMOS's strength, so STOPG falls about as fast as it rises |
+
+The samplers' clock STOPG is STOP AND EN. When EN falls, STOPG falls and every sampler resets, while the NOR latch behind it keeps F. A stop must come at least two periods before EN falls, so a clock cut by EN never cuts a legal decision. STOP now sees about 12.5 um of gate and 1 fF of wire. On the extracted netlist of commit b626b6b at tt, with STOP stepped once through 500 Ohm in a copy of the bins deck, STOPG rises in 80 ps (10 to 90%) and 96 ps after STOP's VDD/2 crossing at the port, and falls in 69 ps.
+
+The driver alone did not move the split. In a copy of the extracted netlist of commit cebdffa with a NAND and inverter added in front of the tree, bench bins at tt gave split_bins = 0.139 and the same flip offsets as without it, within the 3 ps step of the search. The split came from coupling between neighbouring tiles (note "layout: sampler decisions pushed one way by coupling in the tile"). With a 41 ps edge in that copy (a four-stage taper ending in a 48 um PMOS) the split was 0.129 bin and the decisions came about 65 ps later than with a NAND and one inverter, so the driver is sized for delay rather than for a 20 to 30 ps edge.
+
+The driver adds its own delay to every decision, which counts against the aperture margin. Bench bins gives the decision delay from STOP's VDD/2 crossing at the port (delay_ps_0 to 3):
+
+| Corner | Commit cebdffa | Commit 62802a2, 4 um NAND, 20 um inverter | Commit b626b6b |
+|---|---|---|---|
+| tt | 67 to 95 ps | 181 to 192 ps | 165 to 175 ps |
+| slow | | 286 to 302 ps | 271 to 285 ps |
+| fast | | 136 to 150 ps | 124 to 140 ps |
+
+The 8 um NAND took about 34 ps off the delay at slow (a copy of the extracted netlist with the edge measured at the samplers' clock). A 20 um inverter PMOS of standard threshold leaked 0.88 uA at fast in power-down (note "fine_core: power-down share grew with the resized sampler"), so the inverter PMOS is hvt and 28 um, which costs about 11 ps at slow against the 20 um standard device.
+
+The bins runs of the 62802a2 column were made on the working copy just before that commit, whose EN line also crossed N3.
+
+Bench aperture (`signoff sim signoff/foyer_chrono.toml aperture --corner CORNER`):
+
+| Corner | aperture_margin_bins | routing_room_ps |
+|---|---|---|
+| slow, commit 62802a2 | 0.856 | 115 |
+| fast, commit 62802a2 | 1.750 | 534 |
+| slow, commit b626b6b | 0.907 | 131 |
+| fast, commit b626b6b | 1.723 | 543 |
+
+Before the driver the CI run on commit a12142d left 257 ps or more at every corner. At slow the room for routed clock latency is now 131 ps, less than the 150 ps that routing may add, so the clock tree of the logic must stay below that or the driver must become faster.
+
+## Split at the slow corner
+
+At slow the four samplers share one offset. With every coupling between samplers moved to ground in a copy of the extracted netlist, all four rising flips came 40 ps earlier against their crossings than the falling ones (split_bins = 0.126), so the cause lies in the sampler itself, not in its neighbours. The regeneration time is 175 ps at slow against 66 ps at tt, and the input pair sits near threshold at VREF, so the pair's own curvature counts for more while the first stage integrates. Tries on copies of the extracted netlist at slow, each a bench bins run:
+
+| Try | split_bins |
+|---|---|
+| commit 62802a2 as drawn | 0.146 |
+| couplings of OP to CLKB and to STOPG made equal to ON's | 0.136 |
+| 5 pF more on VREF | 0.116 |
+| MTAIL 4 um (from 2 um) | 0.117 |
+| inverter twice as wide | no value, F undecided after 2 ns |
+
+In four of seven such copies at slow one step of the search left F between the rails 2 ns after STOP, so the sampler's slow regeneration at ss, -20 C, 1.62 V is also a risk of its own. The split at slow stays open. A faster first stage (a wider tail with a shorter DIP and DIN wire) or a more stiffly decoupled VREF would each take about a quarter of it.

@@ -90,13 +90,13 @@ C {devices/lab_pin.sym} 620 820 0 0 {name=l116 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 880 0 0 {name=l117 sig_type=std_logic lab=STOPG}
 C {devices/lab_pin.sym} 580 850 0 0 {name=l118 sig_type=std_logic lab=STOPN}
 C {devices/lab_pin.sym} 620 850 0 0 {name=l119 sig_type=std_logic lab=VDD}
-T {high-threshold, off through power-down; drives the four-sampler tree, about 100 fF with its gates} 520 900 0 0 0.2 0.2 {}
+T {drives the four-sampler tree (about 100 fF with its gates), high-threshold because it is off through power-down} 520 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 850 0 0 {name=MDNI W=10 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 920 820 0 0 {name=l120 sig_type=std_logic lab=STOPG}
 C {devices/lab_pin.sym} 920 880 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l122 sig_type=std_logic lab=STOPN}
 C {devices/lab_pin.sym} 920 850 0 0 {name=l123 sig_type=std_logic lab=VSS}
-T {half the PMOS, fall about as fast as rise} 820 900 0 0 0.2 0.2 {}
+T {against the 28 um hvt PMOS, so STOPG falls about as fast as it rises} 820 900 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1200 850 0 0 {name=CWSG m=1 value=43f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
 C {devices/lab_pin.sym} 1200 820 0 0 {name=l124 sig_type=std_logic lab=STOPG}
 C {devices/lab_pin.sym} 1200 880 0 0 {name=l125 sig_type=std_logic lab=VSS}

@@ -46,7 +46,7 @@ The driver adds its own delay to every decision, which counts against the apertu
 
 | Corner | Commit cebdffa | Commit 62802a2, 4 um NAND, 20 um inverter | Commit b626b6b |
 |---|---|---|---|
-| tt | 67 to 95 ps | 181 to 192 ps | 165 to 175 ps |
+| tt | 70 to 88 ps | 181 to 192 ps | 165 to 175 ps |
 | slow | | 286 to 302 ps | 271 to 285 ps |
 | fast | | 136 to 150 ps | 124 to 140 ps |
 

@@ -38,6 +38,8 @@ STOP reached the four samplers through the bench's 500 Ohm (or the aqc) into abo
 | MDPI | 28 um, hvt, two 14 um halves | drives the tree and the samplers' clock gates, about 100 fF; high-threshold because it is off through power-down |
 | MDNI | 10 um, two 5 um halves | about the PMOS's strength, so STOPG falls about as fast as it rises |
 
+The driver sits below the trunk of the tree, its inverter straight under the root, between a VSS rail and a VDD rail of its own. EN comes down from its row line on metal4 between the end of track C and the start cell's X, so it crosses N0 only, and passes under the tree on metal3. The cell grows from 4100 to 5500 um^2, mostly for the 14 um inverter PMOS halves and the full-width rails, and the node wire is 8.66, 8.32, 8.46 and 8.94 fF on N0 to N3 (`signoff extract signoff/fine_core.toml fine_core` on commit b626b6b), against 8.63, 8.31, 8.44 and 8.88 fF before. STOPG carries 53.7 fF of wire and EN 19.3 fF.
+
 The samplers' clock STOPG is STOP AND EN. When EN falls, STOPG falls and every sampler resets, while the NOR latch behind it keeps F. A stop must come at least two periods before EN falls, so a clock cut by EN never cuts a legal decision. STOP now sees about 12.5 um of gate and 1 fF of wire. On the extracted netlist of commit b626b6b at tt, with STOP stepped once through 500 Ohm in a copy of the bins deck, STOPG rises in 80 ps (10 to 90%) and 96 ps after STOP's VDD/2 crossing at the port, and falls in 69 ps.
 
 The driver alone did not move the split. In a copy of the extracted netlist of commit cebdffa with a NAND and inverter added in front of the tree, bench bins at tt gave split_bins = 0.139 and the same flip offsets as without it, within the 3 ps step of the search. The split came from coupling between neighbouring tiles (note "layout: sampler decisions pushed one way by coupling in the tile"). With a 41 ps edge in that copy (a four-stage taper ending in a 48 um PMOS) the split was 0.129 bin and the decisions came about 65 ps later than with a NAND and one inverter, so the driver is sized for delay rather than for a 20 to 30 ps edge.

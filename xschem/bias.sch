@@ -163,12 +163,12 @@ C {devices/lab_pin.sym} 1420 830 0 0 {name=l65 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l66 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 1420 800 0 0 {name=l67 sig_type=std_logic lab=VSS}
 T {saturated before EN, triode after, cancels the starving NMOS charge} 1320 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 800 0 0 {name=MDP W=6.5 L=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1700 800 0 0 {name=MDP W=6.2 L=2 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1720 770 0 0 {name=l68 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1720 830 0 0 {name=l69 sig_type=std_logic lab=DP}
 C {devices/lab_pin.sym} 1680 800 0 0 {name=l70 sig_type=std_logic lab=VBP}
 C {devices/lab_pin.sym} 1720 800 0 0 {name=l71 sig_type=std_logic lab=VDD}
-T {saturated before EN, triode after, cancels the starving PMOS charge. hvt so it cancels less at ss, -20 C, where the samplers slow the first periods} 1620 850 0 0 0.2 0.2 {}
+T {saturated before EN, triode after, cancels the starving PMOS charge. hvt so it cancels less at ss, -20 C, where the samplers slow the first periods. 6.2 um centres period 2 between slow and fast} 1620 850 0 0 0.2 0.2 {}
 T {VREF DIVIDER} 200 920 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MPDIV W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1070 0 0 {name=l72 sig_type=std_logic lab=VDD}

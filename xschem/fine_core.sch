@@ -97,11 +97,3 @@ C {devices/lab_pin.sym} 920 880 0 0 {name=l121 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 880 850 0 0 {name=l122 sig_type=std_logic lab=STOPN}
 C {devices/lab_pin.sym} 920 850 0 0 {name=l123 sig_type=std_logic lab=VSS}
 T {against the 28 um hvt PMOS, so STOPG falls about as fast as it rises} 820 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1200 850 0 0 {name=CWSG m=1 value=43f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 1200 820 0 0 {name=l124 sig_type=std_logic lab=STOPG}
-C {devices/lab_pin.sym} 1200 880 0 0 {name=l125 sig_type=std_logic lab=VSS}
-T {STOP tree} 1120 900 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 850 0 0 {name=CWSN m=1 value=2f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
-C {devices/lab_pin.sym} 1400 820 0 0 {name=l126 sig_type=std_logic lab=STOPN}
-C {devices/lab_pin.sym} 1400 880 0 0 {name=l127 sig_type=std_logic lab=VSS}
-T {NAND to inverter} 1320 900 0 0 0.2 0.2 {}

@@ -156,10 +156,14 @@ amended plan added R14 to R17.
      - serious
      - A double-tail sampler with a low-threshold input pair, whose latch
        draws no current through the pair, so that rising and falling nodes
-       flip at the same instant within 0.1 bin.
+       flip at the same instant within 0.1 bin. On the drawn core the
+       samplers are clocked by a local driver of STOP AND EN, their tiles
+       are shielded from each other, and the starving devices are trimmed
+       for equal bins.
      - Row sampler_split on bench bins at every corner, and row bin_error
-       with ten mismatch draws at tt and slow. Both hold on the schematic
-       and miss on the drawn core, so both are pending.
+       with ten mismatch draws at tt and slow. The split holds at tt, fast
+       and fast_rc and misses at slow, where the drawn sampler regenerates
+       too slowly, so it is pending.
    * - R14
      - With the count selected on F[2], S4 with 150 ps of routing kept only
        0.57 bin to the start of phase 6 at slow, which left the sampler about

@@ -163,7 +163,8 @@ amended plan added R14 to R17.
      - Row sampler_split on bench bins at every corner, and row bin_error
        with ten mismatch draws at tt and slow. The split holds at tt, fast
        and fast_rc and misses at slow, where the drawn sampler regenerates
-       too slowly, so it is pending.
+       too slowly, and bin_error holds with nominal devices but misses over
+       the mismatch draws, so both are pending.
    * - R14
      - With the count selected on F[2], S4 with 150 ps of routing kept only
        0.57 bin to the start of phase 6 at slow, which left the sampler about

@@ -80,9 +80,22 @@ layout-png: build/layout/fine_core.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/layout.png
 
 # CROSSINGS, OUTSIDE CI
+CROSSINGS_JOBS ?= 4
 CROSSINGS := ss_cold_rc_low_1v62,ss_cold_rc_low_1v98,ff_hot_rc_high_1v62,ff_hot_rc_high_1v98,tt_rc_high,tt_rc_low,ss_hot_1v62,ss_hot_1v98,ff_cold_1v62,ff_cold_1v98
 
-.PHONY: crossings
-crossings: all build/netlist/sampler.spice
-	signoff sim benches/crossings.toml aqc_tb sampler_tb ring --corner $(CROSSINGS) -j 2 --out build/signoff/crossings
-	python3 benches/crossings.py build/signoff/crossings doc/crossings.md
+# Four independent runs, so `make -j4 crossings` runs them side by side
+CROSSING_RUNS := crossings-extracted crossings-schematic ring-extracted ring-schematic
+.PHONY: crossings $(CROSSING_RUNS)
+crossings: $(CROSSING_RUNS)
+	python3 benches/crossings.py build/signoff doc/crossings.md
+crossings-extracted: all build/netlist/sampler.spice
+	signoff sim benches/crossings.toml aqc_tb sampler_tb ring --corner $(CROSSINGS) -j $(CROSSINGS_JOBS) --out build/signoff/crossings
+crossings-schematic: all
+	signoff sim benches/crossings.toml ring --corner $(CROSSINGS) --schematic -j $(CROSSINGS_JOBS) --out build/signoff/crossings_schematic
+ring-extracted: all
+	signoff sim signoff/foyer_chrono.toml ring -j $(CROSSINGS_JOBS) --out build/signoff/ring_extracted
+# The ring is sized for its drawn wiring, so on the unwired schematic the range
+# row misses and signoff sim exits 1; crossings.py still fails on any run
+# that gave no period.
+ring-schematic: all
+	-signoff sim signoff/foyer_chrono.toml ring --schematic -j $(CROSSINGS_JOBS) --out build/signoff/ring_schematic

@@ -85,3 +85,65 @@ def test_collect_rejects_a_ring_run_without_post_processing(tmp_path):
     (tmp_path / "spec" / "ring" / "slow_x" / "post.log").unlink()
     with pytest.raises(crossings.CrossingError):
         crossings.collect(tmp_path, {"slow_x": CORNERS["slow_x"]})
+
+
+LIMITS = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "slow_rc"
+process = "ss"
+vdd = 1.62
+temp = -20
+
+[[spec]]
+name = "lsb"
+figure = "ring.lsb_ps"
+max = 400
+at = {vdd = [1.62, 1.98], temp = [-20, 85]}
+"""
+
+
+def write_ring(root, folder_name, period):
+    folder = root / "spec" / "ring" / folder_name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(f"period_ns = {period}\nlsb_ps = {period * 125}\n")
+
+
+def test_combinations_follow_the_lsb_rows_sweep_and_signoffs_folder_names():
+    names = crossings.combinations(LIMITS)
+    assert list(names) == ["tt_temp_-20_vdd_1.62", "tt_temp_-20_vdd_1.98", "tt_temp_85_vdd_1.62",
+                           "tt_temp_85_vdd_1.98", "slow_rc_temp_-20_vdd_1.62", "slow_rc_temp_-20_vdd_1.98",
+                           "slow_rc_temp_85_vdd_1.62", "slow_rc_temp_85_vdd_1.98"]
+    assert names["slow_rc_temp_85_vdd_1.98"] == "slow_rc, 85 C, 1.98 V"
+
+
+@pytest.mark.parametrize("period, verdict", [(2.5, "inside, 3% margin kept"), (1.99, "inside, under 3% margin"),
+                                             (3.15, "inside, under 3% margin"), (1.95, "leaves the window"),
+                                             (3.21, "leaves the window")])
+def test_shift_verdict_on_the_extracted_period(period, verdict):
+    assert crossings.shift_verdict(period) == verdict
+
+
+def test_shift_rows_pair_the_same_folder_and_fail_on_a_missing_run(tmp_path):
+    folders = {"tt_temp_-20_vdd_1.62": "tt, -20 C, 1.62 V"}
+    write_ring(tmp_path / "sch", "tt_temp_-20_vdd_1.62", 2.0)
+    write_ring(tmp_path / "ext", "tt_temp_-20_vdd_1.62", 2.5)
+    assert crossings.shift_rows(tmp_path / "sch", tmp_path / "ext", folders) == [("tt, -20 C, 1.62 V", 2.0, 2.5)]
+    with pytest.raises(crossings.CrossingError):
+        crossings.shift_rows(tmp_path / "sch", tmp_path / "none", folders)
+
+
+def test_render_gives_the_shift_and_names_an_extracted_period_out_of_the_window(tmp_path):
+    for name in CORNERS:
+        write_run(tmp_path, name)
+    table = crossings.collect(tmp_path, CORNERS)
+    shifts = (("Combinations", [("tt, -20 C, 1.62 V", 2.0, 2.5), ("slow, -20 C, 1.62 V", 3.0, 3.3)]),)
+    text = crossings.render(table, CORNERS, {"command": "c", "run": "r", "commit": "abc"}, shifts)
+    assert "| tt, -20 C, 1.62 V | 2 | 2.5 | +25.0% | inside, 3% margin kept |" in text
+    summary = text.split("## Summary")[1]
+    assert "slow, -20 C, 1.62 V" in summary and "tt, -20 C, 1.62 V" not in summary

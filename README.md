@@ -22,17 +22,17 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit a12142d (8 cores, about 56 minutes for the whole of `.ci/run` while other simulations shared the machine, against the 30 minutes we aim at). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration passes DRC (the kit's KLayout deck and Magic's full rules), LVS and its lsb row at tt, slow_rc and fast_rc, and catches its planted fault.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit 768a9fe with HOME empty (8 cores; 3859 s for the whole of `.ci/run` on this machine, where every ngspice run took about 2.7 times as long as on the machine of the run before; the CI run on landing of the same commit took 1342 s). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lsb (T/8, twenty combinations) | at most 400 ps | 348.8 ps | slow_rc, -20 C, 1.62 V | met, extracted |
-| range (511 T, twenty combinations) | at least 1.0 us | 1.189 us | slow, -20 C, 1.98 V | met, extracted |
-| startup (period error from period 2) | at most 1% | 0.27% | slow_rc | met, extracted |
-| conversion (six start-up conversions) | within 1.5 LSB | 0.67 LSB | slow | met, extracted |
-| frame (photon near 750 ns) | within 1.5 LSB | 0.12 LSB | tt | met, extracted |
-| active_current | at most 450 uA | 432.2 uA | tt | met, extracted |
-| powerdown_current | at most 5 uA | 3.93 uA | fast | met, extracted |
+| lsb (T/8, twenty combinations) | at most 400 ps | 347.2 ps | fast_rc, 85 C, 1.98 V | met, extracted |
+| range (511 T, twenty combinations) | at least 1.0 us | 1.179 us | slow, -20 C, 1.98 V | met, extracted |
+| startup (period error from period 2) | at most 1% | 0.29% | fast | met, extracted |
+| conversion (six start-up conversions) | within 1.5 LSB | 0.73 LSB | fast | met, extracted |
+| frame (photon near 750 ns) | within 1.5 LSB | 0.24 LSB | tt | met, extracted |
+| active_current | at most 450 uA | 433.3 uA | tt | met, extracted |
+| powerdown_current | at most 5 uA | 3.41 uA | fast | met, extracted |
 | dnl (model) | within 0.6 LSB |  | slow | not built, pending |
 | inl (model, stretch) | within 1.0 LSB |  |  | not built |
 | agreement (model against transistors) | within 0.5 LSB |  | tt | not built, pending |
@@ -43,16 +43,28 @@ The project adds rows of its own, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| startup_settle (period error from period 2) | at most 0.3% | 0.27% | slow_rc | met |
-| startup_drift (time error accumulated over periods 2 to 511) | at most 0.5 LSB | 0.18 LSB | slow | met |
-| frame_deep (photon near 750 ns) | within 1.5 LSB | 0.42 LSB | slow | met |
+| startup_settle (period error from period 2) | at most 0.3% | 0.29% | fast | met |
+| startup_drift (time error accumulated over periods 2 to 511) | at most 0.5 LSB | 0.20 LSB | slow | met |
+| frame_deep (photon near 750 ns) | within 1.5 LSB | 0.84 LSB | slow | met |
 | pd_clock_edges (clock edges between PD release and EN) | 0 | 0 | every corner | met |
-| pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 0.42 LSB | slow | met |
-| aperture_margin (S0 and S4 against the decoded phase boundaries) | at least 0.5 bin | 1.26 bin | fast_rc | met |
-| sampler_split (rising against falling flip) | at most 0.1 bin | 0.181 bin | slow | missed at all five corners, pending |
-| bin_error (worst bin against T/8, ten mismatch draws at tt and at slow) | at most 17% | 41.8% | slow, draw 1 | missed, pending; draw 10 at slow gave no value |
+| pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 1.19 LSB | slow_rc | met |
+| aperture_margin (S0 and S4 against the decoded phase boundaries) | at least 0.5 bin | 0.906 bin | slow | met |
+| sampler_split (rising against falling flip) | at most 0.1 bin | 0.155 bin | slow | missed at slow, no value at slow_rc, pending |
+| bin_error (worst bin against T/8, ten mismatch draws at tt and at slow) | at most 17% | 34.8% | slow, draw 8 | missed, pending; draws 6, 7 and 10 at slow gave no value |
 
-The extracted ring period lies between 2.327 ns (slow, -20 C, 1.98 V) and 2.791 ns (slow_rc, -20 C, 1.62 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 257 ps or more for routed clock latency at every corner before the 0.5 bin margin is used. The first double-tail sampler met sampler_split on the schematic (at most 0.067 bin over the five corners, before the layout) and both sampler rows miss on the drawn core, whose samplers decide 70 to 90 ps after STOP at tt and 130 to 160 ps at slow with 3 to 10 fF of wire on their second-stage nets, and whose start cell passes N3's two edges to N0 unequally (bins 3 and 7); the design notes "sampler: late aperture on the drawn core" and "layout: sampler decisions pushed one way by coupling in the tile" record the attempts, and "ring: start cell unbalanced on the drawn core" the bin error.
+The same run at each corner (the ring's period over both supply and temperature ends; bin_error with nominal devices):
+
+| Corner | period, ns | startup, % | drift, LSB | conversion, LSB | frame, LSB | pd_conversion, LSB | aperture, bin | split, bin | bin_error, % |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.453 to 2.642 | 0.019 | 0.015 | 0.67 | 0.24 | 0.06 | 1.67 | 0.099 | 11.2 |
+| slow | 2.307 to 2.613 | 0.279 | 0.196 | 0.10 | 0.84 | 0.99 | 0.91 | 0.155 | 15.0 |
+| fast | 2.695 to 2.738 | 0.291 | 0.148 | 0.73 | 0.04 | 0.57 | 1.72 | 0.055 | 14.8 |
+| slow_rc | 2.337 to 2.748 | 0.287 | 0.152 | 0.10 | 0.76 | 1.19 | 1.00 | no value | no value |
+| fast_rc | 2.576 to 2.778 | 0.243 | 0.166 | 0.73 | 0.09 | 0.70 | 1.70 | 0.063 | 14.3 |
+
+The extracted ring period lies between 2.307 ns (slow, -20 C, 1.98 V) and 2.778 ns (fast_rc, 85 C, 1.98 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 131 ps for routed clock latency at slow (174 ps at slow_rc, 370 ps at tt, 543 and 556 ps at fast and fast_rc) before the 0.5 bin margin is used; routing may add about 150 ps, and the flow that measures it is not built. The crossings report that `make crossings` writes compares the ring's period on fine_core's schematic and on its extracted netlist: the drawn wiring lengthens it by 41 to 66% over the twenty combinations and the crossings, so the stages are sized for the drawn core, and on the schematic alone the range row would miss (0.756 us at slow, -20 C, 1.98 V).
+
+The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. With nominal devices, bench bins finds that F flips for a STOP 150 to 181 ps before its node crosses VREF at tt and 257 to 310 ps before at slow. sampler_split is met at tt, fast and fast_rc but not at slow, and at slow_rc the search left F undecided 2 ns after STOP. With nominal devices bin_error is met at tt, slow, fast and fast_rc (at most 15.0%), but over ten mismatch draws the worst bin is 7.1 to 23.5% off at tt and 19.3 to 34.8% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
 
 ## Using it
 
@@ -66,7 +78,7 @@ The whole check, which is also what CI runs through `.ci/run`:
 
     make check
 
-`make layout` draws fine_core into build/layout/fine_core.gds from layout/fine_core.tcl, which places the kit's device generators and wires them, and `make layout-png` renders doc/layout.png. The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, and writes doc/crossings.md. The design notes in doc/notes record each design failure met so far, with its cause and fix.
+`make layout` draws fine_core into build/layout/fine_core.gds from layout/fine_core.tcl, which places the kit's device generators and wires them, and `make layout-png` renders doc/layout.png. The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make -j4 crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, runs bench ring on fine_core's schematic and on its extracted netlist at the lsb row's twenty combinations and at the crossings, and writes doc/crossings.md; `CROSSINGS_JOBS` (default 4) sets the cores of each of its four runs. The design notes in doc/notes record each design failure met so far, with its cause and fix.
 
 `make check` builds the netlists, the logic and the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/, side by side, and prints their logs when both are done. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 

@@ -113,10 +113,7 @@ def collect(run, corners):
 
 def ring_period(run, folder_name):
     """Settled period of one ring run, read from its post-processing log."""
-    folder = run / "spec" / "ring" / folder_name
-    if not folder.is_dir():
-        folder = run_folder(run, "ring", folder_name)
-    values = read_figures(folder / "post.log")
+    values = read_figures(run_folder(run, "ring", folder_name) / "post.log")
     if "period_ns" not in values:
         raise CrossingError(f"{folder}: no period_ns")
     return values["period_ns"]
@@ -164,6 +161,15 @@ def corner_label(corner):
     return f"{corner['process']}, {corner['temp']} C, {corner['vdd']} V, {passives}"
 
 
+def failures(table, corners, shifts):
+    """(title, where) of each block run that fails, and of each extracted period out of the window."""
+    failing_blocks = [(block.title, corner_label(corners[name])) for block in BLOCKS for name in corners
+                      if block.verdict(table[block.bench, name]) != "works"]
+    leaving = [("The extracted ring", label) for _, rows in shifts for label, _, extracted in rows
+               if shift_verdict(extracted) == "leaves the window"]
+    return failing_blocks, leaving
+
+
 def render(table, corners, source, shifts=()):
     lines = [
         "# Crossings",
@@ -197,13 +203,10 @@ def render(table, corners, source, shifts=()):
                   f"{PERIOD_MIN_NS:.3f} to {PERIOD_MAX_NS:.3f} ns.", ""]
         for title, rows in shifts:
             lines += render_shift(title, rows)
-    failing = [(block.title, corner_label(corners[name])) for block in BLOCKS for name in corners
-               if block.verdict(table[block.bench, name]) != "works"]
-    failing += [("The extracted ring", label) for _, rows in shifts for label, _, extracted in rows
-                if shift_verdict(extracted) == "leaves the window"]
+    failing_blocks, leaving = failures(table, corners, shifts)
     lines += ["## Summary", ""]
-    if failing:
-        lines += [f"- {title} fails at {where}." for title, where in failing]
+    if failing_blocks or leaving:
+        lines += [f"- {title} fails at {where}." for title, where in failing_blocks + leaving]
     else:
         lines.append("Every block works at every crossing, and the extracted ring stays in its window everywhere.")
     return "\n".join(lines) + "\n"
@@ -241,10 +244,9 @@ def main(arguments):
                                (CROSSINGS_RUN, CROSSINGS_SCHEMATIC, RING_EXTRACTED, RING_SCHEMATIC)),
               "commit": commit()}
     output.write_text(render(table, corners, source, shifts))
-    failing = sum(block.verdict(table[block.bench, name]) != "works" for block in BLOCKS for name in corners)
-    leaving = sum(shift_verdict(extracted) == "leaves the window" for _, rows in shifts for *_, extracted in rows)
-    print(f"crossings: {len(corners)} crossings, {failing} failing block runs, "
-          f"{leaving} extracted periods out of the window, written to {output}")
+    failing_blocks, leaving = failures(table, corners, shifts)
+    print(f"crossings: {len(corners)} crossings, {len(failing_blocks)} failing block runs, "
+          f"{len(leaving)} extracted periods out of the window, written to {output}")
 
 
 if __name__ == "__main__":

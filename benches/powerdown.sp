@@ -37,7 +37,7 @@ Csdo sdo 0 10f
 xaqc in rec pd stop vdd_aqc 0 aqc
 xbias iref pd en vbn vbp vref vdd_bias 0 bias
 xcore en stop vbn vbp vref f0 f1 f2 f3 clk0 clk4 vdd_core 0 fine_core
-xlogic pd clk0 clk4 stop f3 f2 f1 f0 sclk sload sdo vdd_logic 0 chrono_logic
+xlogic pd en clk0 clk4 stop f3 f2 f1 f0 sclk sload sdo vdd_logic 0 chrono_logic
 
 * RESOLVED SAMPLER LATCHES
 * STOP is high in power-down, so every StrongARM holds a decision. Its latch also has a balanced

@@ -11,32 +11,54 @@ def node_levels(t, period):
     return (int(bins < 4), int(not 1 <= bins < 5), int(2 <= bins < 6), int(not 3 <= bins < 7))
 
 
-def capture(t_stop, period, offset, aperture, en_fall):
-    """Edges counted up to the capture (inclusive), and whether a confirming edge followed."""
-    edge = max(0, math.floor((t_stop - aperture) / period - offset) + 1)
-    capture_time = (edge + offset) * period
-    if capture_time >= en_fall:
-        edges = max(0, math.ceil(en_fall / period - offset))
-        return edges, False
-    confirmed = capture_time + period < en_fall
-    return edge + 1, confirmed
+def ring_edges(period, en_fall):
+    """Rising edges of CLK0 and CLK4 in a gate, times from the first CLK0 edge.
+
+    CLK0 rises at every whole period and CLK4 half a period later. EN's fall
+    forces N0 low, so CLK4 also rises at en_fall when CLK0 is high then; an
+    N0 rise cut by EN leaves a CLK0 runt and that early CLK4 edge.
+    """
+    clk0 = [index * period for index in range(math.ceil(en_fall / period))]
+    clk4 = [(index + 0.5) * period for index in range(math.ceil(en_fall / period - 0.5))]
+    if en_fall % period < period / 2:
+        clk4.append(en_fall)
+    return clk0, clk4
 
 
-def frame_bits(t_stop, period, en_fall, aperture0=0.0, aperture4=0.0, levels=None):
-    """Frame for a stop at t_stop, times from the first CLK0 edge.
+def capture(edges, t_stop, aperture):
+    """Edges counted up to the one that captures the stop, and whether another edge follows it."""
+    for index, edge in enumerate(edges):
+        if edge + aperture > t_stop:
+            return index + 1, index + 1 < len(edges)
+    return len(edges), False
+
+
+def frame_from_edges(clk0, clk4, t_stop, levels, early=False, aperture0=0.0, aperture4=0.0):
+    """Frame that the logic holds after the given ring clock edges and stop.
 
     aperture0 and aperture4 place the sampling instants of S0 and S4 after
-    their clock edges. levels overrides the sampled N0..N3.
+    their clock edges; early is STOP as captured on EN's rise.
     """
-    count, confirmed0 = capture(t_stop, period, 0.0, aperture0, en_fall)
-    edges4, confirmed4 = capture(t_stop, period, 0.5, aperture4, en_fall)
-    if levels is None:
-        levels = node_levels(t_stop, period)
+    count, confirmed0 = capture(clk0, t_stop, aperture0)
+    edges4, confirmed4 = capture(clk4, t_stop, aperture4)
     n0, n1, n2, n3 = levels
 
-    payload = [1, int(confirmed0 and confirmed4), int(count >= lfsr.LENGTH), edges4 % 2]
+    hit = confirmed0 and confirmed4 and not early
+    payload = [1, int(hit), int(count >= lfsr.LENGTH), edges4 % 2]
     state = lfsr.state_after(count)
     payload += [(state >> bit) & 1 for bit in range(8, -1, -1)]
     payload += [n3, n2, n1, n0]
     parity = 1 - sum(payload) % 2
     return payload + [parity]
+
+
+def frame_bits(t_stop, period, en_fall, aperture0=0.0, aperture4=0.0, levels=None, en_rise=None):
+    """Frame for a stop at t_stop in a gate whose ring runs at period, times from the first CLK0 edge.
+
+    levels overrides the sampled N0..N3. A stop at or before en_rise is an early one.
+    """
+    if levels is None:
+        levels = node_levels(t_stop, period)
+    early = en_rise is not None and t_stop <= en_rise
+    clk0, clk4 = ring_edges(period, en_fall)
+    return frame_from_edges(clk0, clk4, t_stop, levels, early, aperture0, aperture4)

@@ -1,6 +1,7 @@
 yosys -import
 
 set liberty $::env(LIBERTY)
+read_liberty -lib $liberty
 read_slang {*}[glob rtl/*.sv]
 hierarchy -top chrono_logic
 synth -top chrono_logic -flatten

@@ -1,6 +1,7 @@
 // Coarse counter, stop capture and serial read-out of one pixel channel.
 module chrono_logic (
     input  logic       pd,
+    input  logic       en,
     input  logic       clk0,
     input  logic       clk4,
     input  logic       stop,
@@ -14,6 +15,14 @@ module chrono_logic (
     logic [8:0] lfsr;
     logic overflow;
     logic parity_w;
+    logic early;
+
+    // GATE OPENING
+    // A stop already high when EN rises fires the samplers with EN, so it must read as no hit.
+    always_ff @(posedge en or posedge pd) begin
+        if (pd) early <= 1'b0;
+        else    early <= stop;
+    end
 
     // CLK0 DOMAIN
     stop_sync sync0 (.clk(clk0), .reset(pd), .stop(stop), .captured(s0), .confirmed(s0d));
@@ -31,7 +40,7 @@ module chrono_logic (
     // READ-OUT
     frame_shift readout (
         .sclk(sclk), .reset(pd), .sload(sload),
-        .payload({1'b1, s0d & s4d, overflow, parity_w, lfsr, fine}),
+        .payload({1'b1, s0d & s4d & ~early, overflow, parity_w, lfsr, fine}),
         .sdo(sdo)
     );
 endmodule

@@ -1,8 +1,9 @@
-.subckt chrono_logic PD CLK0 CLK4 STOP F3 F2 F1 F0 SCLK SLOAD SDO VDD VSS
+.subckt chrono_logic PD EN CLK0 CLK4 STOP F3 F2 F1 F0 SCLK SLOAD SDO VDD VSS
 
 * STANDARD-CELL INPUT LOAD
 * clock roots see their flops, the clock gate and wiring, the rest one flop pin
 Cpd PD VSS 8f
+Cen EN VSS 2f
 Cclk0 CLK0 VSS 12f
 Cclk4 CLK4 VSS 10f
 Cstop STOP VSS 4f
@@ -14,8 +15,8 @@ Csclk SCLK VSS 4f
 Csload SLOAD VSS 2f
 
 * BRIDGES AND RTL
-Ain [PD CLK0 CLK4 STOP F3 F2 F1 F0 SCLK SLOAD] [dpd dclk0 dclk4 dstop df3 df2 df1 df0 dsclk dsload] to_digital
-Alogic [dpd dclk0 dclk4 dstop df3 df2 df1 df0 dsclk dsload] [dsdo] rtl
+Ain [PD EN CLK0 CLK4 STOP F3 F2 F1 F0 SCLK SLOAD] [dpd den dclk0 dclk4 dstop df3 df2 df1 df0 dsclk dsload] to_digital
+Alogic [dpd den dclk0 dclk4 dstop df3 df2 df1 df0 dsclk dsload] [dsdo] rtl
 Aout [dsdo] [SDO] to_analog
 
 .model to_digital adc_bridge (in_low={0.5*vdd - 0.01} in_high={0.5*vdd + 0.01} rise_delay=10p fall_delay=10p)

@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -93,6 +94,28 @@ def test_stop_in_last_period_has_no_hit():
     result = decode(frame_bits(EN_FALL - 0.6 * PERIOD, PERIOD, EN_FALL))
     assert not result.hit and result.code is None
     assert decode(frame_bits(EN_FALL - 2.5 * PERIOD, PERIOD, EN_FALL)).hit
+
+
+def test_stop_high_at_en_has_no_hit():
+    en_rise = -0.4e-9
+    for t_stop in (-20e-9, en_rise):
+        result = decode(frame_bits(t_stop, PERIOD, EN_FALL, en_rise=en_rise))
+        assert not result.hit and result.code is None
+    assert decode(frame_bits(en_rise + 10e-12, PERIOD, EN_FALL, en_rise=en_rise)).before_range
+
+
+# EN falling at every sixteenth of a period, a runt CLK0 edge among them:
+# a stop in the last periods of the gate reads as no hit or as its own code.
+@pytest.mark.parametrize("cut", [0.002] + [step / 16 for step in range(1, 16)])
+def test_en_cut_never_gives_a_wrong_code(cut):
+    en_fall = (400 + cut) * PERIOD
+    hits = 0
+    for quarter in range(4 * 8 * 3):
+        t_stop = en_fall - 3 * PERIOD + (quarter + 0.5) * BIN / 4
+        result = decode(frame_bits(t_stop, PERIOD, en_fall))
+        assert result.code in (None, math.floor(t_stop / BIN))
+        hits += result.hit
+    assert 0 < hits < 4 * 8 * 3
 
 
 def test_bubble_takes_phase_between_neighbours():

@@ -20,7 +20,7 @@ def ring_edges(period, en_fall):
     """
     clk0 = [index * period for index in range(math.ceil(en_fall / period))]
     clk4 = [(index + 0.5) * period for index in range(math.ceil(en_fall / period - 0.5))]
-    if en_fall % period < period / 2:
+    if 0 < en_fall % period <= period / 2:
         clk4.append(en_fall)
     return clk0, clk4
 

@@ -4,6 +4,12 @@ aperture: STOP times at which S0, S4 and the decoded phase boundaries flip, kit 
 .param tstop=1
 .csparam vsup={vdd}
 
+* ROUTED CLOCK LOAD
+* The flow's capacitance on CLK0 and CLK4 beyond the CLK pins of S0 and S4,
+* which are instantiated below.
+.include $ROOT/build/flow/clock_load.spice
+.csparam clk0_cap={clk0_load} clk4_cap={clk4_load}
+
 * SUPPLY AND REFERENCE
 Vsupply vsupply 0 {vdd}
 Rsupply vsupply vdd 1
@@ -27,11 +33,10 @@ xbias iref pd en vbn vbp vref vdd 0 bias
 xcore en stop vbn vbp vref f0 f1 f2 f3 clk0 clk4 vdd 0 fine_core
 
 * S0 AND S4 ON KIT FLOPS
-* Each clock root also drives its copy flop, the clock gate and wiring (d_cosim view).
 xs0 clk0 stop reset_b 0 0 vdd vdd s0 sky130_fd_sc_hd__dfrtp_1
 xs4 clk4 stop reset_b 0 0 vdd vdd s4 sky130_fd_sc_hd__dfrtp_1
-Cclk0 clk0 0 10f
-Cclk4 clk4 0 8f
+Cclk0 clk0 0 {clk0_load}
+Cclk4 clk4 0 {clk4_load}
 Cf3 f3 0 2f
 Cf2 f2 0 2f
 Cf1 f1 0 2f
@@ -150,6 +155,10 @@ if $flip_4 + $period - $flip_2 lt late_room
 end
 let routing_room_ps = (late_room - 0.5 * $bin) * 1e12
 let period_ns = $period * 1e9
+let clk0_load_ff = clk0_cap * 1e15
+let clk4_load_ff = clk4_cap * 1e15
+echo "clk0_load_ff = $&clk0_load_ff"
+echo "clk4_load_ff = $&clk4_load_ff"
 echo "period_ns = $&period_ns"
 echo "s0_bins = $&s0_bins"
 echo "s4_bins = $&s4_bins"

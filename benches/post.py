@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from chrono import decoder                                    # noqa: E402
+from chrono import decoder, lfsr                              # noqa: E402
 from chrono.figures import (analysis_seconds, first_rise_after, read_frame, rest_errors,  # noqa: E402
                             ring_figures)
 from chrono.waves import (WaveError, conversion_errors, crossings, load_wrdata,  # noqa: E402
@@ -77,6 +77,28 @@ def frame():
     return gate_error(time, n0, en, stop, sdo, t_en)
 
 
+def early_stop(time, en, stop, sdo):
+    """Decoded frame of a gate that EN opened with STOP already high."""
+    t_en = crossings(time, en, VDD / 2, "rise")
+    if len(t_en) != 1:
+        raise WaveError(f"expected one EN rise, found {len(t_en)}")
+    t_stop = crossings(time, stop, VDD / 2, "rise")
+    t_stop = t_stop[t_stop < t_en[0]]
+    if not len(t_stop) or np.interp(t_en[0], time, stop) < 0.9 * VDD:
+        raise WaveError("STOP was not high when EN rose")
+    result = read_out(time, en, sdo)
+    figures = {"hit": int(result.hit), "overflow": int(result.overflow), "w": result.w,
+               "count": lfsr.count_of(result.lfsr), "phase": result.phase,
+               "bubble": int(result.bubble), "stop_lead_ns": (t_en[0] - t_stop[-1]) * 1e9}
+    if result.hit:
+        figures["code"] = result.code
+    return figures
+
+
+def early():
+    return early_stop(*columns("early_waves.txt", 3))
+
+
 def pdcycle():
     time, en, pd, clk0, clk4, *nodes, stop, sdo = columns("pdcycle_waves.txt", 10)
     t_release = crossings(time, pd, VDD / 2, "fall")
@@ -98,6 +120,7 @@ def main(bench):
         "startup": lambda: ring("startup_waves.txt"),
         "conversion": conversion,
         "frame": frame,
+        "early": early,
         "pdcycle": pdcycle,
         "cpu": dict,
     }[bench]()

@@ -36,6 +36,11 @@ build/logic/chrono_logic.json: $(RTL) flow/synth.tcl
 build/logic/chrono_logic.spice: build/logic/chrono_logic.json flow/netlist_spice.py
 	python3 flow/netlist_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice chrono_logic $@
 
+.PHONY: logic-bench
+logic-bench: logic
+	@mkdir -p build/logic/bench
+	SIGNOFF_DIR=$(CURDIR)/build/logic/bench python3 benches/logic.py
+
 # CHECKS
 test: all
 	python3 -m pytest -q -p no:cacheprovider tests
@@ -78,6 +83,32 @@ build/layout/fine_core.gds: layout/fine_core.tcl
 
 layout-png: build/layout/fine_core.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/layout.png
+
+# ROUTED LOGIC
+FLOW_RESULTS := build/flow/results/sky130hd/chrono_logic/base
+FLOW_INPUTS := $(RTL) flow/config.mk flow/chrono_logic.sdc flow/no_tree.tcl
+
+.PHONY: flow
+all: flow
+flow: build/flow/clock_load.spice
+
+# The stock flow does not see changes to its configuration, so it starts
+# afresh. It runs in build/flow, where the extractor drops a scratch file, and
+# with a HOME of its own there, because Yosys and KLayout keep history and
+# settings under HOME.
+$(FLOW_RESULTS)/6_final.odb: $(FLOW_INPUTS)
+	rm -rf build/flow/results build/flow/logs build/flow/reports build/flow/objects build/flow/home
+	@mkdir -p build/flow/home
+	cd build/flow && HOME=$(CURDIR)/build/flow/home TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/flow/config.mk WORK_HOME=$(CURDIR)/build/flow PDK_ROOT=$(PDK_ROOT) NUM_CORES=2 \
+		finish > flow.log 2>&1 || (tail -30 flow.log; exit 1)
+	@test -s $(FLOW_RESULTS)/6_final.odb -a -s $(FLOW_RESULTS)/6_final.spef
+
+build/flow/clock_load.spice: $(FLOW_RESULTS)/6_final.odb flow/measure.tcl
+	rm -f $@
+	LIBERTY=$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib FIGURES=build/flow/typical.figures CLOCK_LOAD=$@ \
+		openroad -no_init -no_splash -exit flow/measure.tcl > build/flow/measure.log 2>&1 || (tail -20 build/flow/measure.log; exit 1)
+	@test -s $@
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS_JOBS ?= 4

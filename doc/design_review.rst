@@ -46,7 +46,8 @@ now, or says plainly that none does yet.
        750 ns after EN.
      - Row frame at tt. Decoder tests test_stop_in_last_period_has_no_hit and
        test_overflow_wrap run the reference model of the logic. The logic
-       bench with stops in the last two periods is not built yet (pending).
+       bench plays stops over the last three periods of gates cut at every
+       sixteenth of a period into the RTL and its kit-cell netlist.
    * - R4
      - Power-down current reads about 11 uA if IREF is shunted to VSS, because
        the reference is fed from VDD. d_cosim also leaves out the logic's
@@ -68,8 +69,9 @@ now, or says plainly that none does yet.
        flop capture, against the decoded starts of phases 3 and 7, and row
        aperture_margin holds at least 0.5 bin at every corner. Decoder tests
        test_coarse_boundary_with_apertures and test_every_phase_with_apertures
-       hold the decoder to apertures from -0.9 to +2.9 bins. The routed
-       clock latency waits for the flow (pending).
+       hold the decoder to apertures from -0.9 to +2.9 bins. Bench flow
+       reports the routed latency from each pin to S0 and S4, and bench
+       aperture simulates the routed clock load.
    * - R6
      - A power-down fault planted in a VREF replica could not fail its row,
        because the replica is already off in PD.
@@ -83,8 +85,10 @@ now, or says plainly that none does yet.
        L. If it also sets S0, HIT is high on a corrupted count.
      - minor
      - HIT is S0D and S4D, each one full edge after S0 and S4.
-     - RTL in rtl/chrono_logic.sv. The logic bench case with EN cut near
-       every phase is not built yet (pending).
+     - Logic bench gates with EN cut at every sixteenth of a period, among
+       them a 1 ps CLK0 runt, on the RTL and on the kit-cell netlist. A runt
+       that advances only part of L exists only on transistors and is not
+       simulated.
    * - R8
      - A stuck-high SDO gives 18 ones, which pass an even parity, the marker
        and the length check.
@@ -208,3 +212,159 @@ amended plan added R14 to R17.
        ns after PD release. Row pd_clock_edges holds zero CLK0 and CLK4
        edges before EN, and row pd_conversion holds the next conversion
        within 1.5 LSB, at every corner.
+
+Review of the drawn core
+------------------------
+
+The channel with fine_core drawn and extracted was run through its CI on a
+fresh clone, through fourteen conversions over the whole range at slow and
+fast, and through a start-up at slow read period by period. A reading of the
+amended plan added R22 to R29, and a run of the logic through the stock
+OpenROAD flow with the specification's corners, derate and clocks added R30
+to R33.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R18
+     - The flip search of bench bins treats a run whose F is still between
+       the rails 2 ns after STOP as an error, although a bisection ends on
+       the sampler's balance point. sampler_split at slow_rc and bin_error
+       in three slow draws got no value.
+     - serious
+     - An undecided run lies at the flip within the search step, so the flip
+       is bracketed by the decided runs around it, and the undecided runs
+       and the longest decision time are printed as figures.
+     - None yet. The search still raises on an undecided run, and the rows
+       sampler_split and bin_error stay pending with the runs that gave no
+       value. The bracketed search comes with the model.
+   * - R19
+     - The STOP driver delays every sampler decision by about 280 ps at
+       slow, which leaves S0 131 ps for routed clock latency, while a stock
+       clock tree adds far more.
+     - serious
+     - S0 and S4 take their clocks straight from the CLK0 and CLK4 pins with
+       no buffer before them, and the aperture bench loads the pins with the
+       routed clock capacitance.
+     - Bench flow prints the latency from each pin to S0 and S4 at both
+       libraries (row clock_latency). Bench aperture loads CLK0 and CLK4
+       with the routed net capacitance that the flow extracts, and row
+       aperture_margin holds 0.5 bin with it at every corner.
+   * - R20
+     - The start cell's NAND is not starved, so bin 7 is 16% long at slow
+       and 14% short at fast, and with mismatch the worst bin reaches 35 to
+       42% of T/8 at slow.
+     - serious for margin
+     - A start cell starved from the same bias, re-trimmed on the drawn core.
+     - None yet. It is taken once the whole specification is built, or at
+       once if the DNL row misses. Row bin_error shows its effect and is
+       pending.
+   * - R21
+     - The active current grew to 433.3 uA, 3.7% under its limit, and no
+       breakdown by block shows where.
+     - minor
+     - The supply bench splits the current by block.
+     - None yet. Row active_current at tt holds the total only. The split
+       comes with the routed clock network in the supply bench.
+   * - R22
+     - The samplers read the ring d_s after STOP, so every decoded boundary
+       lies d_s before its node crossing and code 0 starts before the first
+       CLK0 edge. The conversion bench's pair at 3.95 and 4.05 periods both
+       decode in period 4.
+     - serious
+     - Code boundaries are the decoded ones. The conversion bench measures
+       the decoded boundary and places its pair around it, and the model
+       spans its stops beyond codes 0 and 4087.
+     - None yet. It comes with the model and the agreement bench.
+   * - R23
+     - Independent random stops at 2,000 a code give an INL noise of 0.72
+       LSB sigma at mid-range.
+     - serious
+     - Stops on an even grid with one seeded random offset.
+     - None yet (the model is not built).
+   * - R24
+     - The model, its fault, the agreement run and the flow push CI past 30
+       minutes unless each run is budgeted.
+     - serious
+     - bin_error reads the model's figures, each model run keeps to 150 CPU
+       s, and the fault aims at a one-corner row.
+     - CI wall time on a fresh clone, recorded in the README. The model's
+       budget comes with the model.
+   * - R25
+     - The supply bench simulates the synthesised logic without its clock
+       buffers or routed wire, which can cost 22 to 36 uA against 16.7 uA of
+       headroom.
+     - serious
+     - The supply, power-down and aperture benches simulate the routed
+       clock load.
+     - Bench flow prints the clock buffers (row clock_buffers) and the routed
+       wire capacitance of CLK0, CLK4 and the gated clock, and bench aperture
+       simulates that load. The supply and power-down benches still run the
+       synthesised netlist without routed wire, so active_current is not
+       covered for it yet.
+   * - R26
+     - A STOP already high when EN rises fires the samplers with EN, within
+       16 ps of N0's first crossing at slow, and the frame read code 0 with
+       HIT set.
+     - serious
+     - EARLY captures STOP on EN's rising edge, and HIT requires it low.
+     - Logic bench gates with a stop already high at EN (no hit) and with a
+       stop between EN and the first CLK0 edge (before the range). Row
+       early_stop at every corner: the whole channel on transistors with
+       the photon 20 ns before EN reads no hit.
+   * - R27
+     - A pure bisection never sees a second transition in its bracket.
+     - minor
+     - Scan the bracket coarsely first and fail on more than one transition.
+     - None yet. It comes with the bracketed search of R18.
+   * - R28
+     - A starved start cell (R20's fix) has no path to a rail in power-down,
+       so N0 floats and can clock CLK0 before EN.
+     - minor
+     - The starved start cell gets the EN-gated bypass of the stages.
+     - None yet, since R20's fix is not built. Rows pd_clock_edges and
+       powerdown_current will cover it.
+   * - R29
+     - The stages' 1/f noise hardly changes within a gate, so counting it as
+       edge jitter understates it at period 511 by up to 64 times.
+     - minor
+     - Stage noise below about 1 MHz joins the bias term as a period error.
+     - None yet (the model's jitter estimate is not built).
+   * - R30
+     - The stock clock tree builder put six clkbuf_16 and two delay buffers
+       before S0, 1.13 to 1.25 ns at slow, about four bins.
+     - serious
+     - No buffer tree on any clock. The flow hands every clock net to the
+       tree builder as a net to skip, so S0, S4 and the clock gate sit on
+       the pin nets and the counter on the clock gate's output.
+     - Rows clock_buffers and clock_latency on bench flow, and
+       aperture_margin with the routed load at every corner.
+   * - R31
+     - The latch-and-AND clock gate failed its gating check at slow by
+       0.88 ns, so the gated clock could carry a runt where S0 sets.
+     - serious
+     - The kit's integrated clock gate (sky130_fd_sc_hd__dlclkp).
+     - Row setup_slack on bench flow at both libraries. Logic bench gates
+       with EN cut at every sixteenth of a period, among them a 1 ps CLK0
+       runt, on the RTL and on the kit-cell netlist.
+   * - R32
+     - The OVF compare from the set flop of the seed failed setup at slow by
+       0.44 ns.
+     - serious
+     - The compare is decoded one advance early and registered, and the
+       flow maps the seed bit on a reset flop.
+     - Row setup_slack on bench flow. Logic bench gates with counts past the
+       wrap up to 1019 periods.
+   * - R33
+     - The stock routed block spent 73% of its 1.28 mW in a clock network of
+       19 clkbuf_16 that the supply bench did not simulate.
+     - serious
+     - No buffer tree (R30).
+     - Row clock_buffers on bench flow. The active current on the routed
+       netlist is not covered yet (see R25).

@@ -17,7 +17,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 | aqc | xschem/aqc.sch | active-quench front end: reset NMOS, threshold inverter, NMOS and PMOS quench |
 | bias | xschem/bias.sch | mirror from IREF with power-down, supply divider on the VBN diode, start-charge dummies on VBN and VBP, VREF divider |
 | fine_core | xschem/fine_core.sch, layout/fine_core.tcl | ring (xschem/ring.sch), node buffers, four double-tail samplers with NOR latches (xschem/sampler.sch); drawn in Magic and simulated extracted |
-| logic | rtl/ | LFSR behind a clock gate, stop synchronisers, W, OVF, read-out register |
+| logic | rtl/, flow/ | LFSR behind the kit's integrated clock gate, stop synchronisers, W, OVF, EARLY, read-out register; taken through the stock OpenROAD flow with no clock buffer tree |
 | channel | spice/channel.spice | the four blocks; the logic is either RTL through d_cosim (spice/logic_cosim.spice) or the synthesised netlist on kit cells |
 
 ## Results
@@ -68,7 +68,7 @@ The samplers are clocked by a local driver of STOP AND EN and their tiles are sh
 
 ## Using it
 
-The tools come with the machine image: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Verilator, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python needs pytest and NumPy.
+The tools come with the machine image: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Verilator, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python needs pytest and NumPy.
 
 One conversion at typical, decoded from the shifted-out frame (the figures `code`, `period` and `phase` are the decoded frame, `error_lsb` its error against the measured stop time):
 
@@ -77,6 +77,8 @@ One conversion at typical, decoded from the shifted-out frame (the figures `code
 The whole check, which is also what CI runs through `.ci/run`:
 
     make check
+
+`make flow` takes the logic through the stock OpenROAD flow (platform sky130hd, slow and fast libraries, 5% derate, CLK0 and CLK4 at 2.30 ns, SCLK at 10 ns) into build/flow, in about a minute, and writes the routed load of CLK0 and CLK4 that bench aperture simulates. The flow's clock tree builder is handed every clock net to skip (flow/no_tree.tcl), so S0, S4 and the clock gate sit on the CLK0 and CLK4 pin nets and the counter on the gate's output, with no buffer. `make logic-bench` runs the logic's testbench and reset test in Icarus on the RTL and on its kit-cell netlist.
 
 `make layout` draws fine_core into build/layout/fine_core.gds from layout/fine_core.tcl, which places the kit's device generators and wires them, and `make layout-png` renders doc/layout.png. The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make -j4 crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, runs bench ring on fine_core's schematic and on its extracted netlist at the lsb row's twenty combinations and at the crossings, and writes doc/crossings.md; `CROSSINGS_JOBS` (default 4) sets the cores of each of its four runs. The design notes in doc/notes record each design failure met so far, with its cause and fix.
 
@@ -87,7 +89,7 @@ The whole check, which is also what CI runs through `.ci/run`:
 | Bits | Content |
 |---|---|
 | 17 | start marker, 1 |
-| 16 | HIT (S0D and S4D) |
+| 16 | HIT (S0D and S4D and not EARLY) |
 | 15 | OVF |
 | 14 | W, parity of the CLK4 edges counted |
 | 13:5 | L[8:0] |
@@ -113,9 +115,9 @@ S0 and S4 may then sample anywhere from 1 bin before to 3 bins after the N0 edge
 | spice/ | channel and the logic's d_cosim view |
 | rtl/ | SystemVerilog, one module a file, and the d_cosim wrapper |
 | benches/ | ngspice decks, the SPAD bench model and the post-processing of the benches |
-| chrono/ | decoder, reference model of the logic, waveform measurements |
-| flow/ | synthesis script and the converter of the netlist to SPICE |
+| chrono/ | decoder, reference model of the logic and its test vectors, waveform measurements |
+| flow/ | OpenROAD flow configuration, constraints and the hook that keeps the clock tree out, the flow bench, and the synthesis script and SPICE converter of the transistor benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | pytest tests and the planted faults |
+| tests/ | pytest tests, the logic testbench and reset test, and the planted faults |
 | layout/ | Magic script of fine_core and its plot |
 | doc/ | design review, design notes, crossings report, layout plot |

@@ -255,7 +255,8 @@ to R33.
      - Bench flow prints the latency from each pin to S0 and S4 at both
        libraries (row clock_latency). Bench aperture loads CLK0 and CLK4
        with the routed net capacitance that the flow extracts, and row
-       aperture_margin holds 0.5 bin with it at every corner.
+       aperture_margin holds 0.5 bin with it at every corner. The CI run of
+       7be3889 read 0.2 ps of wire latency and a margin of 0.92 bin at slow.
    * - R20
      - The start cell's NAND is not starved, so bin 7 is 16% long at slow
        and 14% short at fast, and with mismatch the worst bin reaches 35 to
@@ -317,7 +318,8 @@ to R33.
      - Logic bench gates with a stop already high at EN (no hit) and with a
        stop between EN and the first CLK0 edge (before the range). Row
        early_stop at every corner: the whole channel on transistors with
-       the photon 20 ns before EN reads no hit.
+       the photon 20 ns before EN reads no hit (every corner in the CI run
+       of 7be3889).
    * - R27
      - A pure bisection never sees a second transition in its bracket.
      - minor
@@ -350,9 +352,10 @@ to R33.
        0.88 ns, so the gated clock could carry a runt where S0 sets.
      - serious
      - The kit's integrated clock gate (sky130_fd_sc_hd__dlclkp).
-     - Row setup_slack on bench flow at both libraries. Logic bench gates
-       with EN cut at every sixteenth of a period, among them a 1 ps CLK0
-       runt, on the RTL and on the kit-cell netlist.
+     - Row setup_slack on bench flow at both libraries (0.18 ns at slow in
+       the CI run of 7be3889). Logic bench gates with EN cut at every
+       sixteenth of a period, among them a 1 ps CLK0 runt, on the RTL and on
+       the kit-cell netlist.
    * - R32
      - The OVF compare from the set flop of the seed failed setup at slow by
        0.44 ns.

@@ -22,22 +22,25 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit 768a9fe with HOME empty (8 cores; 3859 s for the whole of `.ci/run` on this machine, where every ngspice run took about 2.7 times as long as on the machine of the run before; the CI run on landing of the same commit took 1342 s). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit 7be3889 with HOME empty (8 cores, 1792 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | lsb (T/8, twenty combinations) | at most 400 ps | 347.2 ps | fast_rc, 85 C, 1.98 V | met, extracted |
 | range (511 T, twenty combinations) | at least 1.0 us | 1.179 us | slow, -20 C, 1.98 V | met, extracted |
 | startup (period error from period 2) | at most 1% | 0.29% | fast | met, extracted |
-| conversion (six start-up conversions) | within 1.5 LSB | 0.73 LSB | fast | met, extracted |
+| conversion (six start-up conversions) | within 1.5 LSB | 0.73 LSB | fast_rc | met, extracted |
 | frame (photon near 750 ns) | within 1.5 LSB | 0.24 LSB | tt | met, extracted |
-| active_current | at most 450 uA | 433.3 uA | tt | met, extracted |
+| active_current | at most 450 uA | 443.6 uA | tt | met, extracted, without the routed wire |
 | powerdown_current | at most 5 uA | 3.41 uA | fast | met, extracted |
 | dnl (model) | within 0.6 LSB |  | slow | not built, pending |
 | inl (model, stretch) | within 1.0 LSB |  |  | not built |
 | agreement (model against transistors) | within 0.5 LSB |  | tt | not built, pending |
-| logic_bench, logic_reset | 0 failures, 0 unknowns |  |  | not built, pending |
-| setup_slack, hold_slack, route | no negative slack, 0 violations |  |  | not built, pending |
+| logic_bench (1097 frames, RTL and kit-cell netlist) | 0 failures | 0 | Icarus | met |
+| logic_reset (RTL and kit-cell netlist) | 0 unknown outputs | 0 | Icarus | met |
+| setup_slack (routed, 5% derate) | at least 0 ns | 0.183 ns | ss_n40C_1v60 | met |
+| hold_slack (routed, 5% derate) | at least 0 ns | 0.163 ns | ff_n40C_1v95 | met |
+| route (detailed router violations) | 0 | 0 | routed block | met |
 
 The project adds rows of its own, from the same run:
 
@@ -46,9 +49,12 @@ The project adds rows of its own, from the same run:
 | startup_settle (period error from period 2) | at most 0.3% | 0.29% | fast | met |
 | startup_drift (time error accumulated over periods 2 to 511) | at most 0.5 LSB | 0.20 LSB | slow | met |
 | frame_deep (photon near 750 ns) | within 1.5 LSB | 0.84 LSB | slow | met |
+| early_stop (photon 20 ns before EN, frame read) | no hit | no hit | every corner | met |
 | pd_clock_edges (clock edges between PD release and EN) | 0 | 0 | every corner | met |
-| pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 1.19 LSB | slow_rc | met |
-| aperture_margin (S0 and S4 against the decoded phase boundaries) | at least 0.5 bin | 0.906 bin | slow | met |
+| pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 1.20 LSB | slow_rc | met |
+| aperture_margin (S0 and S4 against the decoded phase boundaries, routed clock load) | at least 0.5 bin | 0.916 bin | slow | met |
+| clock_buffers (on CLK0, CLK4 and the gated clock) | 0 | 0 | routed block | met |
+| clock_latency (routed wire from the CLK0 and CLK4 pins to S0 and S4) | at most 25 ps | 0.21 ps | ff_n40C_1v95 | met |
 | sampler_split (rising against falling flip) | at most 0.1 bin | 0.155 bin | slow | missed at slow, no value at slow_rc, pending |
 | bin_error (worst bin against T/8, ten mismatch draws at tt and at slow) | at most 17% | 34.8% | slow, draw 8 | missed, pending; draws 6, 7 and 10 at slow gave no value |
 
@@ -57,12 +63,16 @@ The same run at each corner (the ring's period over both supply and temperature 
 | Corner | period, ns | startup, % | drift, LSB | conversion, LSB | frame, LSB | pd_conversion, LSB | aperture, bin | split, bin | bin_error, % |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 2.453 to 2.642 | 0.019 | 0.015 | 0.67 | 0.24 | 0.06 | 1.67 | 0.099 | 11.2 |
-| slow | 2.307 to 2.613 | 0.279 | 0.196 | 0.10 | 0.84 | 0.99 | 0.91 | 0.155 | 15.0 |
-| fast | 2.695 to 2.738 | 0.291 | 0.148 | 0.73 | 0.04 | 0.57 | 1.72 | 0.055 | 14.8 |
-| slow_rc | 2.337 to 2.748 | 0.287 | 0.152 | 0.10 | 0.76 | 1.19 | 1.00 | no value | no value |
-| fast_rc | 2.576 to 2.778 | 0.243 | 0.166 | 0.73 | 0.09 | 0.70 | 1.70 | 0.063 | 14.3 |
+| slow | 2.307 to 2.613 | 0.279 | 0.198 | 0.10 | 0.84 | 0.99 | 0.92 | 0.155 | 15.0 |
+| fast | 2.695 to 2.738 | 0.291 | 0.146 | 0.73 | 0.04 | 0.57 | 1.71 | 0.055 | 14.8 |
+| slow_rc | 2.337 to 2.748 | 0.289 | 0.154 | 0.10 | 0.76 | 1.20 | 1.00 | no value | no value |
+| fast_rc | 2.576 to 2.778 | 0.244 | 0.156 | 0.73 | 0.07 | 0.70 | 1.70 | 0.063 | 14.3 |
 
-The extracted ring period lies between 2.307 ns (slow, -20 C, 1.98 V) and 2.778 ns (fast_rc, 85 C, 1.98 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits. Bench aperture leaves 131 ps for routed clock latency at slow (174 ps at slow_rc, 370 ps at tt, 543 and 556 ps at fast and fast_rc) before the 0.5 bin margin is used; routing may add about 150 ps, and the flow that measures it is not built. The crossings report that `make crossings` writes compares the ring's period on fine_core's schematic and on its extracted netlist: the drawn wiring lengthens it by 41 to 66% over the twenty combinations and the crossings, so the stages are sized for the drawn core, and on the schematic alone the range row would miss (0.756 us at slow, -20 C, 1.98 V).
+The extracted ring period lies between 2.307 ns (slow, -20 C, 1.98 V) and 2.778 ns (fast_rc, 85 C, 1.98 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits.
+
+The logic is routed with no buffer on any clock, so S0 and S4 sit on the CLK0 and CLK4 pin nets 0.2 ps of wire from the pins, and the counter on the integrated clock gate's output. The routed CLK0, CLK4 and gated clock carry 2.7, 4.9 and 13.2 fF of wire. Bench aperture loads CLK0 and CLK4 with the routed capacitance beyond S0's and S4's own clock pins (8.87 and 8.69 fF, from OpenRCX on the routed block) and keeps 134 ps before the 0.5 bin margin at slow (174 ps at slow_rc, 370 ps at tt, 540 and 556 ps at fast and fast_rc). The worst setup path at the slow library is the LFSR state into the registered OVF compare (0.18 ns), and the worst hold path is SLOAD into the first read-out bit. EARLY turns a stop that was already high when EN rose into a frame with no hit, and the transistor run with the photon 20 ns before EN reads no hit at every corner. The active current was 433.3 uA before EARLY, the registered compare and the integrated clock gate, and the supply bench still simulates the synthesised logic without its routed wire, so the 443.6 uA leave out about 21 fF of clock wire.
+
+The crossings report that `make crossings` writes compares the ring's period on fine_core's schematic and on its extracted netlist: the drawn wiring lengthens it by 41 to 66% over the twenty combinations and the crossings, so the stages are sized for the drawn core, and on the schematic alone the range row would miss (0.756 us at slow, -20 C, 1.98 V).
 
 The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. With nominal devices, bench bins finds that F flips for a STOP 150 to 181 ps before its node crosses VREF at tt and 257 to 310 ps before at slow. sampler_split is met at tt, fast and fast_rc but not at slow, and at slow_rc the search left F undecided 2 ns after STOP. With nominal devices bin_error is met at tt, slow, fast and fast_rc (at most 15.0%), but over ten mismatch draws the worst bin is 7.1 to 23.5% off at tt and 19.3 to 34.8% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
 

@@ -1,6 +1,7 @@
 import numpy as np
 
 from . import decoder
+from .logic_model import REST_LEVELS
 from .waves import (WaveError, crossings, drift_integral, periods, sample_bits, settled_period,
                     worst_period_error)
 
@@ -56,7 +57,6 @@ def line_deviation(time, line, rises, early=(2, 7), late=(256, 511)):
     return float(np.max(np.abs(np.asarray(means) - settled)))
 
 
-REST_LEVELS = (0, 1, 0, 1)     # N0..N3 with EN low
 
 
 def rest_errors(time, nodes, instant, vdd, margin=0.1):

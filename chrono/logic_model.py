@@ -3,10 +3,13 @@ import math
 from . import lfsr
 
 
+REST_LEVELS = (0, 1, 0, 1)     # N0..N3 with EN low
+
+
 def node_levels(t, period):
     """Levels of N0..N3 at time t after the first N0 rise; the ring rests at 0101 before it."""
     if t < 0:
-        return (0, 1, 0, 1)
+        return REST_LEVELS
     bins = (t % period) / (period / 8)
     return (int(bins < 4), int(not 1 <= bins < 5), int(2 <= bins < 6), int(not 3 <= bins < 7))
 

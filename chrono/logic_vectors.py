@@ -3,7 +3,8 @@ import random
 import re
 from dataclasses import dataclass
 
-from . import logic_model
+from . import decoder, logic_model
+from .logic_model import REST_LEVELS
 
 # GATE TIMING, PS
 PD_TO_EN = 300_000
@@ -14,8 +15,6 @@ LOAD_AFTER_EN = 20_000
 READ_OUT = 200_000        # SLOAD and 18 SCLK cycles at 10 ns, with room
 PD_GAP = 100_000
 
-REST = (0, 1, 0, 1)       # N0..N3 of the resting ring
-FRAME_BITS = 18
 
 
 class VectorError(ValueError):
@@ -53,14 +52,11 @@ def clock_events(period, en_fall):
 
 
 def expected_frame(gate):
-    clk0, clk4 = logic_model.ring_edges(gate.period, gate.en_fall)
     if gate.pd_at is not None:
-        return [0] * FRAME_BITS
+        return [0] * decoder.FRAME_BITS
     if gate.stop is None:
-        return logic_model.frame_from_edges(clk0, clk4, math.inf, gate.levels or REST)
-    levels = gate.levels or logic_model.node_levels(gate.stop, gate.period)
-    early = gate.stop < -RING_START
-    return logic_model.frame_from_edges(clk0, clk4, gate.stop, levels, early)
+        return logic_model.frame_bits(math.inf, gate.period, gate.en_fall, levels=gate.levels or REST_LEVELS)
+    return logic_model.frame_bits(gate.stop, gate.period, gate.en_fall, levels=gate.levels, en_rise=-RING_START)
 
 
 def check_gate(gate):
@@ -83,7 +79,7 @@ def gate_events(gate, start):
     check_gate(gate)
     origin = start + PD_TO_EN + RING_START
     events = [(start, "pd", "0"), (start + REC_END, "stop", "0"),
-              (start + REC_END, "fine", "%x" % levels_code(REST)),
+              (start + REC_END, "fine", "%x" % levels_code(REST_LEVELS)),
               (origin - RING_START, "en", "1")]
     events += [(origin + time, "clk", str(level)) for time, level in clock_events(gate.period, gate.en_fall)]
     events.append((origin + gate.en_fall, "en", "0"))

@@ -8,8 +8,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from chrono import decoder, lfsr                              # noqa: E402
-from chrono.figures import (analysis_seconds, first_rise_after, read_frame, rest_errors,  # noqa: E402
-                            ring_figures)
+from chrono.figures import (analysis_seconds, boundary_search, first_rise_after, read_frame,  # noqa: E402
+                            rest_errors, ring_figures)
 from chrono.waves import (WaveError, conversion_errors, crossings, load_wrdata,  # noqa: E402
                           periods)
 
@@ -38,9 +38,17 @@ def ring(name, settled_periods=(256, 511)):
 
 
 def conversion():
-    time, n0, en, stop, photon = columns("conv_0.txt", 4)
+    time, n0, en, stop, photon, stopg = columns("conv_0.txt", 5)
     period = ring_figures(time, n0, en, VDD, settled_periods=RING_SETTLED)["period_ns"] * 1e-9
     lsb = period / 8
+    t_en = crossings(time, en, VDD / 2, "rise")[0]
+    t_first = first_rise_after(time, n0, VDD / 2, t_en)
+    t_stop = first_rise_after(time, stop, VDD / 2, t_en)
+    stop_lead = first_rise_after(time, stopg, VDD / 2, t_stop) - t_stop
+
+    # DECODED BOUNDARY BEFORE PERIOD 4
+    boundary, leads, stops = boundary_search(RUN / "conv_search.txt", VDD)
+    stop_offset = np.max(np.abs(t_first + 4 * period - leads - stops))
 
     codes, times = [], []
     for number in range(1, 7):
@@ -50,9 +58,11 @@ def conversion():
         result = read_out(time, en, sdo)
         codes.append(result.code)
         times.append(t_photon - t_en)
+        print(f"period_{number} = {result.period}")
         print(f"code_{number} = {result.code}")
     errors = conversion_errors(codes, times, lsb)
-    return {"period_ns": period * 1e9, "error_lsb": float(np.max(np.abs(errors)))}
+    return {"period_ns": period * 1e9, "boundary_lead_ps": boundary * 1e12, "stop_lead_ps": stop_lead * 1e12,
+            "search_stop_offset_ps": stop_offset * 1e12, "error_lsb": float(np.max(np.abs(errors)))}
 
 
 def gate_error(time, n0, en, stop, sdo, t_en):

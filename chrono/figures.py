@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 from . import decoder
@@ -92,3 +94,60 @@ def analysis_seconds(run_log):
     if not times:
         raise WaveError(f"{run_log}: no analysis time; the deck must end each run with 'rusage time'")
     return sum(times)
+
+
+SEARCH_COLUMNS = ["run", "lead_s", "stop_s", "f0_v"]
+
+
+def boundary_search(path, vdd, margin=0.6):
+    """Decoded boundary lead from the log of a bisection of STOP's lead before an N0 rise.
+
+    F0 high at the end of a run means STOP came after the flip (late), low means early.
+    A level within margin x VDD/2 of mid-rail marks a run at the flip, which must be the
+    last. The log ends with the lead the deck went on with, which must match. Returns
+    that lead with the leads and STOP times of the runs.
+    """
+    if not Path(path).is_file():
+        raise WaveError(f"{path}: missing, the boundary search did not run")
+    lines = [line.split() for line in open(path) if line.strip()]
+    if not lines or lines[0] != SEARCH_COLUMNS:
+        raise WaveError(f"{path}: the first line must be '{' '.join(SEARCH_COLUMNS)}'")
+    if len(lines) < 3 or len(lines[-1]) != 2 or lines[-1][0] != "boundary":
+        raise WaveError(f"{path}: no run, or no 'boundary' line at the end")
+
+    # RUNS
+    rows = []
+    for number, fields in enumerate(lines[1:-1], start=1):
+        if len(fields) != len(SEARCH_COLUMNS) or fields[0] != str(number):
+            raise WaveError(f"{path}: run {number} reads '{' '.join(fields)}'")
+        try:
+            rows.append([float(field) for field in fields[1:]])
+        except ValueError as error:
+            raise WaveError(f"{path}: run {number}: {error}") from None
+    try:
+        placed = float(lines[-1][1])
+    except ValueError as error:
+        raise WaveError(f"{path}: boundary: {error}") from None
+    leads, stops, levels = np.array(rows).T
+
+    # DECISIONS
+    late = levels > (1 + margin) * vdd / 2
+    early = levels < (1 - margin) * vdd / 2
+    undecided = ~(late | early)
+    if np.any(undecided[:-1]):
+        raise WaveError(f"{path}: an undecided run before the last")
+    if np.any(late) and np.any(early) and leads[late].max() >= leads[early].min():
+        raise WaveError(f"{path}: a late run leads an early one")
+    if undecided[-1]:
+        boundary = leads[-1]
+        if np.any(late & (leads >= boundary)) or np.any(early & (leads <= boundary)):
+            raise WaveError(f"{path}: the undecided run lies outside its decided runs")
+    elif not np.any(late) or not np.any(early):
+        raise WaveError(f"{path}: the search saw no {'early' if np.any(late) else 'late'} run, "
+                        "so the flip lies outside its bracket")
+    else:
+        boundary = (leads[late].max() + leads[early].min()) / 2
+    if abs(placed - boundary) > 1e-14:
+        raise WaveError(f"{path}: the deck placed from {placed * 1e12:.2f} ps, "
+                        f"the runs give {boundary * 1e12:.2f} ps")
+    return float(boundary), leads, stops

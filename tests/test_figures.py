@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from chrono.figures import analysis_seconds, line_deviation, read_frame, rest_errors, ring_figures
+from chrono.figures import (analysis_seconds, boundary_search, line_deviation, read_frame, rest_errors,
+                            ring_figures)
 from chrono.waves import WaveError
 
 VDD = 1.8
@@ -132,3 +133,88 @@ def test_rest_errors():
         rest_errors(time, rest[:3], 5e-9, VDD)
     with pytest.raises(WaveError):
         rest_errors(time, rest, 20e-9, VDD)
+
+
+def search_log(path, flip, widest=474e-12, runs=6, crossing=320e-9, placed=None, levels=None):
+    """Bisection log of STOP's lead before the crossing, against a sampler that flips at the given lead."""
+    lo, hi = 0.0, widest
+    lines = ["run lead_s stop_s f0_v"]
+    for run in range(1, runs + 1):
+        lead = (lo + hi) / 2
+        level = VDD if lead < flip else 0.0
+        if levels and run in levels:
+            level = levels[run]
+        lines.append(f"{run} {lead:.6g} {crossing - lead:.6g} {level:.6g}")
+        if abs(level - VDD / 2) < 0.6 * VDD / 2:
+            hi = lo = lead
+            break
+        if level > VDD / 2:
+            lo = lead
+        else:
+            hi = lead
+    lines.append(f"boundary {(lo + hi) / 2 if placed is None else placed:.6g}")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("flip", [150e-12, 310e-12])
+def test_boundary_search_known_flip(tmp_path, flip):
+    boundary, leads, stops = boundary_search(search_log(tmp_path / "log", flip), VDD)
+    assert boundary == pytest.approx(flip, abs=474e-12 / 128)
+    assert len(leads) == 6
+    assert stops == pytest.approx(320e-9 - leads, abs=1e-12)
+
+
+def test_boundary_search_reads_f0_high_as_late(tmp_path):
+    # the same runs with F0 inverted contradict themselves
+    log = search_log(tmp_path / "log", 150e-12)
+    lines = log.read_text().splitlines()
+    inverted = [line.rsplit(" ", 1)[0] + (" 0" if float(line.split()[-1]) > 1 else " 1.8")
+                for line in lines[1:-1]]
+    log.write_text("\n".join([lines[0], *inverted, lines[-1]]) + "\n")
+    with pytest.raises(WaveError, match="late run leads"):
+        boundary_search(log, VDD)
+
+
+def test_boundary_search_undecided_run_ends_it(tmp_path):
+    log = search_log(tmp_path / "log", 150e-12, levels={3: 0.9})
+    boundary, leads, _ = boundary_search(log, VDD)
+    assert len(leads) == 3
+    assert boundary == pytest.approx(474e-12 * 3 / 8, rel=1e-5)
+    good = log.read_text()
+    log.write_text(good.replace("boundary", "4 1.6e-10 3.2e-07 1.8\nboundary"))
+    with pytest.raises(WaveError, match="before the last"):
+        boundary_search(log, VDD)
+    # run 1 was early at 237 ps, so a flip at 300 ps contradicts it
+    moved = good.replace("\n3 1.7775e-10 ", "\n3 3e-10 ")
+    log.write_text(moved.replace("boundary 1.7775e-10", "boundary 3e-10"))
+    with pytest.raises(WaveError, match="outside its decided runs"):
+        boundary_search(log, VDD)
+
+
+@pytest.mark.parametrize("flip, missing", [(0.5e-12, "late"), (480e-12, "early")])
+def test_boundary_search_needs_both_decisions(tmp_path, flip, missing):
+    with pytest.raises(WaveError, match=f"no {missing} run"):
+        boundary_search(search_log(tmp_path / "log", flip), VDD)
+
+
+def test_boundary_search_deck_must_agree(tmp_path):
+    with pytest.raises(WaveError, match="placed from"):
+        boundary_search(search_log(tmp_path / "log", 150e-12, placed=88e-12), VDD)
+
+
+def test_boundary_search_missing_or_garbled(tmp_path):
+    with pytest.raises(WaveError, match="missing"):
+        boundary_search(tmp_path / "none", VDD)
+    good = search_log(tmp_path / "log", 150e-12).read_text()
+    for garbled in (good.replace("run lead_s", "run lead"),
+                    good.replace("\n2 ", "\n3 "),
+                    good.replace("\n2 ", "\n2 x"),
+                    good.replace("boundary", "bound"),
+                    good.rsplit("boundary", 1)[0],
+                    good.splitlines()[0] + "\n" + good.splitlines()[-1] + "\n",
+                    good.replace("\n4 ", "\n4 1e-10 "),
+                    ""):
+        (tmp_path / "log").write_text(garbled)
+        with pytest.raises(WaveError):
+            boundary_search(tmp_path / "log", VDD)

@@ -44,9 +44,12 @@ def frame_from_edges(clk0, clk4, t_stop, levels, early=False, aperture0=0.0, ape
     """
     count, confirmed0 = capture(clk0, t_stop, aperture0)
     edges4, confirmed4 = capture(clk4, t_stop, aperture4)
-    n0, n1, n2, n3 = levels
+    return frame_from_counts(count, edges4, levels, confirmed0 and confirmed4 and not early)
 
-    hit = confirmed0 and confirmed4 and not early
+
+def frame_from_counts(count, edges4, levels, hit):
+    """Frame from the CLK0 count, the CLK4 edges (only their parity is held, as W) and the sampled levels."""
+    n0, n1, n2, n3 = levels
     payload = [1, int(hit), int(count >= lfsr.LENGTH), edges4 % 2]
     state = lfsr.state_after(count)
     payload += [(state >> bit) & 1 for bit in range(8, -1, -1)]

@@ -274,3 +274,17 @@ def agreement_lsb(measured, predicted):
         raise ChannelError("a conversion gave no code")
     difference = np.asarray(measured, dtype=float) - np.asarray(predicted, dtype=float)
     return float(np.max(np.abs(difference - difference.mean())))
+
+
+def code_edges(channel, code):
+    """Start and end of a code in STOP time: code 8k + p runs from flip p to flip p + 1 of period k."""
+    period, phase = divmod(int(code), len(EDGES))
+    flips = flip_times(channel, period + 2).ravel()
+    return float(flips[period * len(EDGES) + phase]), float(flips[period * len(EDGES) + phase + 1])
+
+
+def place(channel, position):
+    """STOP time at `position` codes from the start of code 0 (31.6 is 0.6 into code 31), on the model's own bins."""
+    code = math.floor(position)
+    start, end = code_edges(channel, code)
+    return start + (position - code) * (end - start)

@@ -1,4 +1,5 @@
 import dataclasses
+import math
 
 import numpy as np
 import pytest
@@ -247,3 +248,14 @@ def test_agreement_needs_every_code():
         model.agreement_lsb([10, None], [10, 11])
     with pytest.raises(model.ChannelError):
         model.agreement_lsb([10, 11], [10])
+
+
+def test_code_edges_and_places_follow_the_flips():
+    ring = channel(flips=wide_bin(3))
+    start, end = model.code_edges(ring, 0)
+    assert start == pytest.approx(ring.first_rise + ring.flips[0] * PERIOD)
+    assert end == pytest.approx(ring.first_rise + ring.flips[1] * PERIOD)
+    start, end = model.code_edges(ring, 8 * 4 + 3)
+    assert end - start == pytest.approx(1.5 * PERIOD / 8, rel=1e-9)
+    for position in (0.5, 10.5, 31.6, 32.4, 126.5, 4000.25):
+        assert model.code_at(ring, model.place(ring, position)) == math.floor(position)

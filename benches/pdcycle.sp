@@ -33,13 +33,26 @@ Csdo sdo 0 10f
 
 xchan in rec pd en iref sclk sload sdo vdd 0 channel
 
+* STEP LIMIT WHILE THE RING RUNS
+* The corners of Vgrid1 and Vgrid2, 37.5 ps apart, are breakpoints. After each one
+* the step restarts at a tenth of the spacing and at most doubles, so it stays under
+* 20 ps from the start to 5 ns after EN falls in power-down, and from 1 ns before PD's
+* release to 2 ns after the second gate. The release stays inside because a runt on
+* CLK0 or CLK4 before EN must not be stepped over. The power-down and the read-out
+* take steps up to 1 ns.
+.param tgrid=37.5p
+Vgrid1 grid1 0 pulse(0 0 0 {tgrid} {tgrid} {tgrid} {4*tgrid} {155n/(4*tgrid)})
+Rgrid1 grid1 0 1meg
+Vgrid2 grid2 0 pulse(0 0 3.099u {tgrid} {tgrid} {tgrid} {4*tgrid} {(3.522u-3.099u)/(4*tgrid)})
+Rgrid2 grid2 0 1meg
+
 .save v(en) v(pd) v(xchan.clk0) v(xchan.clk4) v(xchan.xcore.n0) v(xchan.xcore.n1)
 + v(xchan.xcore.n2) v(xchan.xcore.n3) v(xchan.stop) v(sdo)
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 3.73u 0 20p
+tran 10p 3.73u 0 1n
 wrdata pdcycle_waves.txt v(en) v(pd) v(xchan.clk0) v(xchan.clk4) v(xchan.xcore.n0) v(xchan.xcore.n1) v(xchan.xcore.n2) v(xchan.xcore.n3) v(xchan.stop) v(sdo)
 rusage time
 .endc

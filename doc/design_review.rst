@@ -241,9 +241,15 @@ to R33.
      - An undecided run lies at the flip within the search step, so the flip
        is bracketed by the decided runs around it, and the undecided runs
        and the longest decision time are printed as figures.
-     - None yet. The search still raises on an undecided run, and the rows
-       sampler_split and bin_error stay pending with the runs that gave no
-       value. The bracketed search comes with the model.
+     - Benches bins and model: a scan of one period in 16 runs, then five
+       bisection steps between the scan runs around each flip. Undecided
+       runs are counted (undecided_runs) with the longest decision
+       (longest_decision_ps). In the CI run of 8e7a838 every run gave a value: bins at
+       slow_rc, and the model at slow in all ten mismatch draws, four of
+       which had one undecided run. pytest cases with known answers: one
+       undecided run between the last early and first late run, every run
+       undecided, no decision of one side, an undecided run outside the
+       bracket.
    * - R19
      - The STOP driver delays every sampler decision by about 280 ps at
        slow, which leaves S0 131 ps for routed clock latency, while a stock
@@ -282,21 +288,31 @@ to R33.
      - Code boundaries are the decoded ones. The conversion bench measures
        the decoded boundary and places its pair around it, and the model
        spans its stops beyond codes 0 and 4087.
-     - None yet. It comes with the model and the agreement bench.
+     - Bench conversion bisects the STOP time at which F0 flips before the
+       crossing that starts period 4, in six short start-up runs, and places
+       its photons from the decoded start of code 0. In the CI run of 8e7a838 the pair
+       decoded to codes 31 and 32 (periods 3 and 4) at every corner. The
+       model spans four codes beyond codes 0 and 4087, and at slow its code
+       0 starts before EN's rise, so the stops there read EARLY.
    * - R23
      - Independent random stops at 2,000 a code give an INL noise of 0.72
        LSB sigma at mid-range.
      - serious
      - Stops on an even grid with one seeded random offset.
-     - None yet (the model is not built).
+     - Bench model: 2,000 stops a code on an even grid. pytest cases: equal
+       bins give DNL and INL within 0.01 LSB of zero, one bin 1.5 times wide
+       gives +0.5 and -0.5/7, a linear period drift gives the INL worked by
+       hand and its sign. Row inl at every corner in the CI run of 8e7a838.
    * - R24
      - The model, its fault, the agreement run and the flow push CI past 30
        minutes unless each run is budgeted.
      - serious
      - bin_error reads the model's figures, each model run keeps to 150 CPU
        s, and the fault aims at a one-corner row.
-     - CI wall time on a fresh clone, recorded in the README. The model's
-       budget comes with the model.
+     - CI wall time on a fresh clone, recorded in the README with the CPU
+       time of each bench. The flip search steps at 20 ps and the
+       conversions, the agreement run and pdcycle keep the 20 ps step only
+       while the ring runs.
    * - R25
      - The supply bench simulates the synthesised logic without its clock
        buffers or routed wire, which can cost 22 to 36 uA against 16.7 uA of
@@ -324,7 +340,8 @@ to R33.
      - A pure bisection never sees a second transition in its bracket.
      - minor
      - Scan the bracket coarsely first and fail on more than one transition.
-     - None yet. It comes with the bracketed search of R18.
+     - The scan of R18 precedes every bisection, and a scan with two
+       transitions fails (pytest case with a known answer).
    * - R28
      - A starved start cell (R20's fix) has no path to a rail in power-down,
        so N0 floats and can clock CLK0 before EN.
@@ -337,7 +354,9 @@ to R33.
        edge jitter understates it at period 511 by up to 64 times.
      - minor
      - Stage noise below about 1 MHz joins the bias term as a period error.
-     - None yet (the model's jitter estimate is not built).
+     - Bench model prints the edge walk and the period error separately, both
+       labelled as estimates from .noise (design note "model: ring period
+       noise from the flicker noise of the bias").
    * - R30
      - The stock clock tree builder put six clkbuf_16 and two delay buffers
        before S0, 1.13 to 1.25 ns at slow, about four bins.

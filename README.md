@@ -22,20 +22,20 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit 7be3889 with HOME empty (8 cores, 1792 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit 8e7a838 with HOME empty (8 cores, 2017 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | lsb (T/8, twenty combinations) | at most 400 ps | 347.2 ps | fast_rc, 85 C, 1.98 V | met, extracted |
 | range (511 T, twenty combinations) | at least 1.0 us | 1.179 us | slow, -20 C, 1.98 V | met, extracted |
 | startup (period error from period 2) | at most 1% | 0.29% | fast | met, extracted |
-| conversion (six start-up conversions) | within 1.5 LSB | 0.73 LSB | fast_rc | met, extracted |
+| conversion (six start-up conversions) | within 1.5 LSB | 0.10 LSB | slow | met, extracted |
 | frame (photon near 750 ns) | within 1.5 LSB | 0.24 LSB | tt | met, extracted |
 | active_current | at most 450 uA | 443.6 uA | tt | met, extracted, without the routed wire |
 | powerdown_current | at most 5 uA | 3.41 uA | fast | met, extracted |
-| dnl (model) | within 0.6 LSB |  | slow | not built, pending |
-| inl (model, stretch) | within 1.0 LSB |  |  | not built |
-| agreement (model against transistors) | within 0.5 LSB |  | tt | not built, pending |
+| dnl (model, ten mismatch draws) | within 0.6 LSB | 0.36 LSB | slow, draw 8, code 7 | met, extracted |
+| inl (model, stretch) | within 1.0 LSB | 0.25 LSB | slow_rc, transition 200 | met, extracted |
+| agreement (model against transistors) | within 0.5 LSB | 0 LSB | tt | met, extracted |
 | logic_bench (1097 frames, RTL and kit-cell netlist) | 0 failures | 0 | Icarus | met |
 | logic_reset (RTL and kit-cell netlist) | 0 unknown outputs | 0 | Icarus | met |
 | setup_slack (routed, 5% derate) | at least 0 ns | 0.183 ns | ss_n40C_1v60 | met |
@@ -55,18 +55,20 @@ The project adds rows of its own, from the same run:
 | aperture_margin (S0 and S4 against the decoded phase boundaries, routed clock load) | at least 0.5 bin | 0.916 bin | slow | met |
 | clock_buffers (on CLK0, CLK4 and the gated clock) | 0 | 0 | routed block | met |
 | clock_latency (routed wire from the CLK0 and CLK4 pins to S0 and S4) | at most 25 ps | 0.21 ps | ff_n40C_1v95 | met |
-| sampler_split (rising against falling flip) | at most 0.1 bin | 0.155 bin | slow | missed at slow, no value at slow_rc, pending |
-| bin_error (worst bin against T/8, ten mismatch draws at tt and at slow) | at most 17% | 34.8% | slow, draw 8 | missed, pending; draws 6, 7 and 10 at slow gave no value |
+| dnl_typical (model, nominal devices) | within 0.6 LSB | 0.12 LSB | tt | met |
+| code_gross (model hits more than 4 LSB from their stop) | 0 | 0 | every corner | met |
+| sampler_split (rising against falling flip) | at most 0.1 bin | 0.131 bin | slow | missed at tt, slow and slow_rc, pending |
+| bin_error (worst bin against T/8, model, ten mismatch draws at tt and at slow) | at most 17% | 34.4% | slow, draw 8 | missed in 3 tt and 8 slow draws, pending |
 
-The same run at each corner (the ring's period over both supply and temperature ends; bin_error with nominal devices):
+The same run at each corner (the ring's period over both supply and temperature ends; the model's figures and bin_error with nominal devices):
 
-| Corner | period, ns | startup, % | drift, LSB | conversion, LSB | frame, LSB | pd_conversion, LSB | aperture, bin | split, bin | bin_error, % |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.453 to 2.642 | 0.019 | 0.015 | 0.67 | 0.24 | 0.06 | 1.67 | 0.099 | 11.2 |
-| slow | 2.307 to 2.613 | 0.279 | 0.198 | 0.10 | 0.84 | 0.99 | 0.92 | 0.155 | 15.0 |
-| fast | 2.695 to 2.738 | 0.291 | 0.146 | 0.73 | 0.04 | 0.57 | 1.71 | 0.055 | 14.8 |
-| slow_rc | 2.337 to 2.748 | 0.289 | 0.154 | 0.10 | 0.76 | 1.20 | 1.00 | no value | no value |
-| fast_rc | 2.576 to 2.778 | 0.244 | 0.156 | 0.73 | 0.07 | 0.70 | 1.70 | 0.063 | 14.3 |
+| Corner | period, ns | startup, % | drift, LSB | conversion, LSB | frame, LSB | pd_conversion, LSB | aperture, bin | split, bin | bin_error, % | DNL, LSB | INL, LSB |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.453 to 2.642 | 0.019 | 0.015 | 0.10 | 0.24 | 0.02 | 1.67 | 0.102 | 10.9 | 0.12 | 0.12 |
+| slow | 2.307 to 2.613 | 0.279 | 0.198 | 0.10 | 0.84 | 0.93 | 0.92 | 0.131 | 12.5 | 0.13 | 0.22 |
+| fast | 2.695 to 2.738 | 0.291 | 0.146 | 0.10 | 0.04 | 0.54 | 1.71 | 0.064 | 14.0 | 0.14 | 0.17 |
+| slow_rc | 2.337 to 2.748 | 0.289 | 0.154 | 0.10 | 0.76 | 1.14 | 1.00 | 0.108 | 10.9 | 0.11 | 0.25 |
+| fast_rc | 2.576 to 2.778 | 0.244 | 0.156 | 0.10 | 0.07 | 0.68 | 1.70 | 0.066 | 14.0 | 0.14 | 0.17 |
 
 The extracted ring period lies between 2.307 ns (slow, -20 C, 1.98 V) and 2.778 ns (fast_rc, 85 C, 1.98 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits.
 
@@ -74,7 +76,13 @@ The logic is routed with no buffer on any clock, so S0 and S4 sit on the CLK0 an
 
 The crossings report that `make crossings` writes compares the ring's period on fine_core's schematic and on its extracted netlist: the drawn wiring lengthens it by 41 to 66% over the twenty combinations and the crossings, so the stages are sized for the drawn core, and on the schematic alone the range row would miss (0.756 us at slow, -20 C, 1.98 V).
 
-The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. With nominal devices, bench bins finds that F flips for a STOP 150 to 181 ps before its node crosses VREF at tt and 257 to 310 ps before at slow. sampler_split is met at tt, fast and fast_rc but not at slow, and at slow_rc the search left F undecided 2 ns after STOP. With nominal devices bin_error is met at tt, slow, fast and fast_rc (at most 15.0%), but over ten mismatch draws the worst bin is 7.1 to 23.5% off at tt and 19.3 to 34.8% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
+The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. With nominal devices, the flip search of bench bins finds that F flips for a STOP 165 to 178 ps before its node crosses VREF at tt and 268 to 284 ps before at slow, so every decoded code boundary leads its node crossing by that much. The search scans one period in 16 runs and bisects each flip in five more, to about 5 ps, and a run that leaves F between the rails at the balance point is bracketed by the decided runs around it. sampler_split is met at fast and fast_rc only (0.102 bin at tt, 0.131 at slow, 0.108 at slow_rc). With nominal devices bin_error is met at every corner (at most 14.0%), but over ten mismatch draws the worst bin is 7.8 to 23.4% off at tt and 15.6 to 34.4% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
+
+Bench conversion finds the decoded boundary before period 4 with a short F0 search (137 ps before the crossing at tt, 252 ps at slow) and places its photons from the decoded start of code 0, so the pair at 3.95 and 4.05 periods read codes 31 and 32 (periods 3 and 4) at every corner, and all six read 10, 31, 32, 61, 83 and 126. Bench agreement places the same six stops on the model's bins at tt, runs them on transistors and gave the model's codes for the measured STOP times exactly (error 0 LSB).
+
+The model's DNL at slow over the ten draws lies between 0.16 and 0.36 LSB, and in seven draws the worst code lies in the first period (codes 3 to 8), whose period is about 1% longer than the settled one. The INL stays within 0.38 LSB over the draws, and no hit lands more than 4 LSB from its stop. At slow the decoded start of code 0 lies up to 77 ps before EN's rise in some draws (10 ps with nominal devices), and stops there read EARLY, so the first code loses that part of its width. The jitter estimate from .noise puts the ring's period error at 1027 to 1349 ppm rms over a gate, 4.2 to 5.5 LSB rms by period 511, almost all of it the flicker noise of the VBN diode (design note "model: ring period noise from the flicker noise of the bias"). It is an estimate, since ngspice has no periodic noise analysis, and the specification sets no limit on it.
+
+CI took 2017 s on 8 cores, over the 30 minutes we aim at. The CPU time summed per bench in that run was: model 3401 s (25 runs of about 106 to 172 s), ring 2815 s (20 runs), startup 1546 s, conversion 1443 s, frame 919 s, pdcycle 864 s, supply 715 s, aperture 701 s, bins 443 s, agreement 371 s, early 347 s, logic 17 s and powerdown 4 s, and the ring-stage fault's model run 119 s. The model's runs and the ring bench's twenty hold most of it.
 
 ## Using it
 
@@ -83,6 +91,10 @@ The tools come with the machine image: ngspice 45 with d_cosim, xschem, Magic, N
 One conversion at typical, decoded from the shifted-out frame (the figures `code`, `period` and `phase` are the decoded frame, `error_lsb` its error against the measured stop time):
 
     make conversion
+
+The model at one corner, with its DNL, INL, bin widths and jitter estimate (about two to three CPU minutes):
+
+    signoff sim signoff/foyer_chrono.toml model --corner slow --samples 0
 
 The whole check, which is also what CI runs through `.ci/run`:
 
@@ -117,6 +129,20 @@ The count c is the LFSR's index, plus 511 with OVF. For a stop in period k and p
 
 S0 and S4 may then sample anywhere from 1 bin before to 3 bins after the N0 edge that clocks them. Bench aperture measures where they do on the kit's flop.
 
+## Model
+
+chrono/model.py is the channel's timing model. Bench model characterises bias and fine_core (extracted) at the corner and mismatch sample that signoff gives, through three block runs, and feeds the model:
+
+| Parameter | Block run |
+|---|---|
+| the eight flips of one period, as fractions of the period from N0's rise | flip search of bench bins: a scan of one period, then a bisection of each flip |
+| S0's and S4's flips on kit flops with the routed clock load | the same runs |
+| undecided window and regeneration time constant of the samplers | the same runs |
+| the first N0 rise after EN and periods 1 to 80 against the settled period | benches/trajectory.sp: PD release, EN 300 ns later; later periods are taken as settled |
+| edge walk and period error (estimates) | benches/noise.sp: .noise of one stage at its trip point and of the starving currents on the bias |
+
+The model places stops on an even grid of 2,000 a code with one seeded offset, four codes beyond codes 0 and 4087 at each end, builds the frame that the logic holds for each stop (the logic's reference model), decodes every distinct frame once with chrono/decoder.py, and takes code-density DNL and INL over the 4088 codes. Jitter moves every stop at random and leaves the expected count of each code unchanged, so the code density is taken without it and the jitter estimate is printed on its own. `model.code_at` gives the code of one stop, which bench agreement compares with the transistors.
+
 ## Layout of the repository
 
 | Folder | Content |
@@ -125,7 +151,7 @@ S0 and S4 may then sample anywhere from 1 bin before to 3 bins after the N0 edge
 | spice/ | channel and the logic's d_cosim view |
 | rtl/ | SystemVerilog, one module a file, and the d_cosim wrapper |
 | benches/ | ngspice decks, the SPAD bench model and the post-processing of the benches |
-| chrono/ | decoder, reference model of the logic and its test vectors, waveform measurements |
+| chrono/ | decoder, reference model of the logic and its test vectors, the channel's timing model and the reading of its block runs, waveform measurements |
 | flow/ | OpenROAD flow configuration, constraints and the hook that keeps the clock tree out, the flow bench, and the synthesis script and SPICE converter of the transistor benches |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, the logic testbench and reset test, and the planted faults |

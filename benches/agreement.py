@@ -62,8 +62,8 @@ def main():
         figures[f"stop_ns_{number}"] = t_stop * 1e9
         figures[f"code_{number}"] = code
         figures[f"model_code_{number}"] = predicted[-1]
-    figures["offset_lsb"] = float(np.mean(np.subtract(measured, predicted, dtype=float)))
     figures["error_lsb"] = model.agreement_lsb(measured, predicted)
+    figures["offset_lsb"] = float(np.mean(np.subtract(measured, predicted, dtype=float)))
     figures["cpu_s"] = model_bench.cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

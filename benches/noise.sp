@@ -22,19 +22,19 @@ Rac ac 0 1k noisy=0
 * Sizes of the three inverting stages in the ring schematic. The input follows
 * the output through 1 Tohm at DC and is held by 1 F above that, so the stage
 * sits open loop at its trip point.
-Xmps p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.27 nf=6 ad=3.08 as=3.08 pd=15.92 ps=15.92
-Xmpw out in p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmnw out in q 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xmns q vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8.67 nf=3 ad=1.68 as=1.68 pd=7.94 ps=7.94
+Xmps p vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.27 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Xmpw out in p vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Xmnw out in q 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+Xmns q vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8.67 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 Cnode out 0 10f
 Rhold out in 1e12 noisy=0
 Chold in 0 1
 
 * STARVING CURRENTS WITH THEIR DRAINS AT MID-RAIL
-Xmnsense dn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8.67 nf=3 ad=1.68 as=1.68 pd=7.94 ps=7.94
+Xmnsense dn vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=8.67 nf=3 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 Rnsense dn dns 1 noisy=0
 Vnsense dns 0 {vdd/2}
-Xmpsense dp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.27 nf=6 ad=3.08 as=3.08 pd=15.92 ps=15.92
+Xmpsense dp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=21.27 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 Rpsense dp dps 1 noisy=0
 Vpsense dps 0 {vdd/2}
 

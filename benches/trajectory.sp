@@ -41,7 +41,7 @@ Cf0 f0 0 2f
 
 .control
 * A 40 ps largest step moved the accumulated drift over 511 periods by
-* 0.01 LSB against 20 ps at slow, and halves the run.
+* 0.01 LSB against 20 ps at slow, in about 60% of the time.
 tran 2p 600n 0 40p
 rusage time
 set wr_singlescale

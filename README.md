@@ -22,7 +22,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit 8e7a838 with HOME empty (8 cores, 2017 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit b0b02ba with HOME empty (8 cores, 1572 s for the whole of `.ci/run`). The run on commit 8e7a838 gave a byte-identical values.csv. fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -82,7 +82,7 @@ Bench conversion finds the decoded boundary before period 4 with a short F0 sear
 
 The model's DNL at slow over the ten draws lies between 0.16 and 0.36 LSB, and in seven draws the worst code lies in the first period (codes 3 to 8), whose period is about 1% longer than the settled one. The INL stays within 0.38 LSB over the draws, and no hit lands more than 4 LSB from its stop. At slow the decoded start of code 0 lies up to 77 ps before EN's rise in some draws (10 ps with nominal devices), and stops there read EARLY, so the first code loses that part of its width. The jitter estimate from .noise puts the ring's period error at 1027 to 1349 ppm rms over a gate, 4.2 to 5.5 LSB rms by period 511, almost all of it the flicker noise of the VBN diode (design note "model: ring period noise from the flicker noise of the bias"). It is an estimate, since ngspice has no periodic noise analysis, and the specification sets no limit on it.
 
-CI took 2017 s on 8 cores, over the 30 minutes we aim at. The CPU time summed per bench in that run was: model 3401 s (25 runs of about 106 to 172 s), ring 2815 s (20 runs), startup 1546 s, conversion 1443 s, frame 919 s, pdcycle 864 s, supply 715 s, aperture 701 s, bins 443 s, agreement 371 s, early 347 s, logic 17 s and powerdown 4 s, and the ring-stage fault's model run 119 s. The model's runs and the ring bench's twenty hold most of it.
+CI took 1572 s on 8 cores in that run and 2017 s in the identical run of 8e7a838, so the wall time moves by several minutes between runs on this machine. The CPU time summed per bench in the run of b0b02ba was: model 3000 s (25 runs of 106 to 133 s), ring 1867 s (20 runs), conversion 1233 s, startup 1155 s, frame 633 s, supply 572 s, aperture 516 s, pdcycle 507 s, bins 355 s, agreement 250 s, early 200 s, logic 15 s and powerdown 5 s, and the ring-stage fault's model run 113 s. The model's runs and the ring bench's twenty hold most of it.
 
 ## Using it
 

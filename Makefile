@@ -10,7 +10,7 @@ RTL := rtl/clock_gate.sv rtl/stop_sync.sv rtl/lfsr9.sv rtl/frame_shift.sv rtl/ch
 all: netlists logic
 
 netlists: $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/lvs/%.spice)
-logic: build/logic/chrono_cosim.so build/logic/chrono_logic.spice
+logic: build/logic/chrono_cosim.so build/logic/chrono_logic.json
 
 # SIMULATION AND LVS NETLISTS
 build/netlist/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym)
@@ -32,9 +32,6 @@ build/logic/chrono_cosim.so: $(RTL) rtl/chrono_cosim.v
 build/logic/chrono_logic.json: $(RTL) flow/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp LIBERTY=$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib yosys -q -c flow/synth.tcl -l build/logic/synth.log > /dev/null
-
-build/logic/chrono_logic.spice: build/logic/chrono_logic.json flow/netlist_spice.py
-	python3 flow/netlist_spice.py $< $(HD)/spice/sky130_fd_sc_hd.spice chrono_logic $@
 
 .PHONY: logic-bench
 logic-bench: logic
@@ -90,7 +87,7 @@ FLOW_INPUTS := $(RTL) flow/config.mk flow/chrono_logic.sdc flow/no_tree.tcl
 
 .PHONY: flow
 all: flow
-flow: build/flow/clock_load.spice
+flow: build/flow/clock_load.spice build/flow/chrono_logic.spice
 
 # The stock flow does not see changes to its configuration, so it starts
 # afresh. It runs in build/flow, where the extractor drops a scratch file, and
@@ -109,6 +106,12 @@ build/flow/clock_load.spice: $(FLOW_RESULTS)/6_final.odb flow/measure.tcl
 	LIBERTY=$(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib FIGURES=build/flow/typical.figures CLOCK_LOAD=$@ \
 		openroad -no_init -no_splash -exit flow/measure.tcl > build/flow/measure.log 2>&1 || (tail -20 build/flow/measure.log; exit 1)
 	@test -s $@
+
+# The routed cells with the wire capacitance of every net, for benches supply
+# and powerdown.
+build/flow/chrono_logic.spice: $(FLOW_RESULTS)/6_final.odb flow/routed_spice.py spice/logic_cosim.spice
+	python3 flow/routed_spice.py $(FLOW_RESULTS)/6_final.v $(FLOW_RESULTS)/6_final.spef \
+		$(HD)/spice/sky130_fd_sc_hd.spice spice/logic_cosim.spice chrono_logic $@
 
 # CROSSINGS, OUTSIDE CI
 CROSSINGS_JOBS ?= 4

@@ -8,6 +8,7 @@ agreement: six start-up conversions at STOP times placed on the model's own bins
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/logic_cosim.spice
 .include $ROOT/benches/frame_sources.spice
+xchan in rec pd en iref sclk sload sdo vdd 0 channel
 
 * STOP times from EN's rise, written by the model before the run
 .include agreement_stops.spice

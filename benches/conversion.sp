@@ -8,6 +8,7 @@ conversion: settled period, then six start-up conversions read out through the s
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/logic_cosim.spice
 .include $ROOT/benches/frame_sources.spice
+xchan in rec pd en iref sclk sload sdo vdd 0 channel
 
 * STEP LIMIT WHILE THE RING RUNS
 * Every corner of Vgrid is a breakpoint. After one the step restarts at a tenth of

@@ -10,6 +10,7 @@ early: a photon 20 ns before EN rises, read out; the frame must carry no hit
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/logic_cosim.spice
 .include $ROOT/benches/frame_sources.spice
+xchan in rec pd en iref sclk sload sdo vdd 0 channel
 
 .save v(en) v(xchan.stop) v(sdo)
 

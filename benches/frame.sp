@@ -6,6 +6,7 @@ frame: one photon deep in the range, read out and decoded against the measured s
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/logic_cosim.spice
 .include $ROOT/benches/frame_sources.spice
+xchan in rec pd en iref sclk sload sdo vdd 0 channel
 
 .save v(xchan.xcore.n0) v(en) v(xchan.stop) v(in) v(sdo)
 

@@ -22,4 +22,3 @@ Rsclk sclk_src sclk 500
 xspad in 0 spad tphoton={tph}
 Csdo sdo 0 10f
 
-xchan in rec pd en iref sclk sload sdo vdd 0 channel

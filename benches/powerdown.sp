@@ -1,8 +1,8 @@
-powerdown: supply current in power-down with the reference applied, logic on kit cells, one ammeter a block
+powerdown: supply current in power-down with the reference applied, routed logic, one ammeter a block
 .option num_threads=1
 
 .include $ROOT/benches/spad.spice
-.include $ROOT/build/logic/chrono_logic.spice
+.include $ROOT/build/flow/chrono_logic.spice
 
 * SUPPLY AND BLOCK AMMETERS
 Vsupply vsupply 0 {vdd}

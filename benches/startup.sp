@@ -6,6 +6,7 @@ startup: whole channel, EN 300 ns after PD release, 520 ring periods
 .include $ROOT/spice/channel.spice
 .include $ROOT/spice/logic_cosim.spice
 .include $ROOT/benches/frame_sources.spice
+xchan in rec pd en iref sclk sload sdo vdd 0 channel
 
 .save v(xchan.xcore.n0) v(en) v(xchan.vbn) v(xchan.vbp) v(xchan.vref)
 

@@ -1,0 +1,2 @@
+.subckt small BUS1 BUS0 A Y VDD VSS
+.ends

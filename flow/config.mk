@@ -37,6 +37,11 @@ export ADDER_MAP_FILE :=
 export DONT_USE_CELLS += sky130_fd_sc_hd__dfstp_* sky130_fd_sc_hd__dfsbp_* sky130_fd_sc_hd__dfbb* \
     sky130_fd_sc_hd__or4* sky130_fd_sc_hd__nor4*
 
+# Timing repair may resize and swap cells but not add buffers. A rebuffer it
+# put on an LFSR bit toggled with the counter and drew about 3 uA at tt,
+# while the slow library's setup slack was the same without it.
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap
+
 # FLOORPLAN AND PLACEMENT
 export CORE_UTILIZATION = 60
 export PLACE_DENSITY = 0.75

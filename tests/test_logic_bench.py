@@ -139,6 +139,7 @@ def test_reset_test_catches_a_register_without_reset(tmp_path):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
     shift = tmp_path / "rtl" / "frame_shift.sv"
     text = shift.read_text()
-    assert "if (reset)      shift <= '0;\n        else if" in text
-    shift.write_text(text.replace("if (reset)      shift <= '0;\n        else if", "if"))
+    reset = "if (reset) begin\n            shift <= '0;\n            first <= 1'b0;\n        end else if"
+    assert reset in text
+    shift.write_text(text.replace(reset, "if"))
     assert logic_bench.reset_test(tmp_path, "no_reset", sorted((tmp_path / "rtl").glob("*.sv"))) > 0

@@ -391,7 +391,16 @@ proc buffer {k X} {
     m3 [expr {$X + 0.5}] -3.6 [expr {$X + 3.8}] -3.6
 
     # M and T
-    foreach {name x} [list MNM$k 2.4 MNT$k 1.9] {
+    # Only N0's M drives a clock driver. The copies keep their gates as B's
+    # load and take their drains to the rails, so that they do not switch.
+    set outputs [list MNT$k 1.9]
+    if {$k == 0} {
+        lappend outputs MNM$k 2.4
+    } else {
+        strap MNM$k 0 0.1
+        strap MPM$k 0 -9.1
+    }
+    foreach {name x} $outputs {
         set i [expr {$name eq "MNT$k" ? 1 : 0}]
         tapcol $name $i -2.0
         tapcol [string map {MN MP} $name] $i -6.5

@@ -292,16 +292,16 @@ C {devices/lab_pin.sym} 1120 1700 0 0 {name=l180 sig_type=std_logic lab=VDD}
 T {pass gate matches the CLK4 inverter delay} 1020 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1700 0 0 {name=MPM1 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 1670 0 0 {name=l181 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 1730 0 0 {name=l182 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 1420 1730 0 0 {name=l182 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 1700 0 0 {name=l183 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 1420 1700 0 0 {name=l184 sig_type=std_logic lab=VDD}
-T {CLK4 inverter} 1320 1750 0 0 0.2 0.2 {}
+T {gate load only, drains on the rails} 1320 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 1700 0 0 {name=MNM1 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 1670 0 0 {name=l185 sig_type=std_logic lab=M1}
+C {devices/lab_pin.sym} 1720 1670 0 0 {name=l185 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 1730 0 0 {name=l186 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 1700 0 0 {name=l187 sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 1720 1700 0 0 {name=l188 sig_type=std_logic lab=VSS}
-T {CLK4 inverter} 1620 1750 0 0 0.2 0.2 {}
+T {gate load only, drains on the rails} 1620 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MPB2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 1970 0 0 {name=l205 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2030 0 0 {name=l206 sig_type=std_logic lab=B2}
@@ -328,16 +328,16 @@ C {devices/lab_pin.sym} 1120 2000 0 0 {name=l220 sig_type=std_logic lab=VDD}
 T {pass gate matches the CLK4 inverter delay} 1020 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 2000 0 0 {name=MPM2 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 1970 0 0 {name=l221 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 2030 0 0 {name=l222 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 1420 2030 0 0 {name=l222 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 2000 0 0 {name=l223 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1420 2000 0 0 {name=l224 sig_type=std_logic lab=VDD}
-T {CLK4 inverter} 1320 2050 0 0 0.2 0.2 {}
+T {gate load only, drains on the rails} 1320 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 2000 0 0 {name=MNM2 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 1970 0 0 {name=l225 sig_type=std_logic lab=M2}
+C {devices/lab_pin.sym} 1720 1970 0 0 {name=l225 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 2030 0 0 {name=l226 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 2000 0 0 {name=l227 sig_type=std_logic lab=B2}
 C {devices/lab_pin.sym} 1720 2000 0 0 {name=l228 sig_type=std_logic lab=VSS}
-T {CLK4 inverter} 1620 2050 0 0 0.2 0.2 {}
+T {gate load only, drains on the rails} 1620 2050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 2300 0 0 {name=MPB3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 2270 0 0 {name=l245 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 2330 0 0 {name=l246 sig_type=std_logic lab=B3}
@@ -364,13 +364,13 @@ C {devices/lab_pin.sym} 1120 2300 0 0 {name=l260 sig_type=std_logic lab=VDD}
 T {pass gate matches the CLK4 inverter delay} 1020 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 2300 0 0 {name=MPM3 W=2.4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 1420 2270 0 0 {name=l261 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1420 2330 0 0 {name=l262 sig_type=std_logic lab=M3}
+C {devices/lab_pin.sym} 1420 2330 0 0 {name=l262 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1380 2300 0 0 {name=l263 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 1420 2300 0 0 {name=l264 sig_type=std_logic lab=VDD}
-T {CLK4 inverter} 1320 2350 0 0 0.2 0.2 {}
+T {gate load only, drains on the rails} 1320 2350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 2300 0 0 {name=MNM3 W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1720 2270 0 0 {name=l265 sig_type=std_logic lab=M3}
+C {devices/lab_pin.sym} 1720 2270 0 0 {name=l265 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1720 2330 0 0 {name=l266 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1680 2300 0 0 {name=l267 sig_type=std_logic lab=B3}
 C {devices/lab_pin.sym} 1720 2300 0 0 {name=l268 sig_type=std_logic lab=VSS}
-T {CLK4 inverter} 1620 2350 0 0 0.2 0.2 {}
+T {gate load only, drains on the rails} 1620 2350 0 0 0.2 0.2 {}

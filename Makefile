@@ -81,6 +81,12 @@ build/layout/fine_core.gds: layout/fine_core.tcl
 layout-png: build/layout/fine_core.gds layout/png.py
 	$(KLAYOUT_PYTHON) layout/png.py $< doc/layout.png
 
+# DATASHEET PLOTS
+# From the runs that `make check` leaves in build/signoff.
+.PHONY: plots
+plots: layout-png
+	python3 doc/plots.py build/signoff/foyer_chrono doc
+
 # ROUTED LOGIC
 FLOW_RESULTS := build/flow/results/sky130hd/chrono_logic/base
 FLOW_INPUTS := $(RTL) flow/config.mk flow/chrono_logic.sdc flow/no_tree.tcl

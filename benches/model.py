@@ -166,6 +166,11 @@ def main():
     quiet = dataclasses.replace(channel, jitter_walk=0.0, jitter_period=0.0)
     density = model.code_density(quiet, per_code=PER_CODE, seed=int(os.environ.get("SIGNOFF_SEED") or 1))
 
+    # Per code, for the datasheet's plot
+    np.savetxt(folder / "linearity.txt",
+               np.column_stack([np.arange(len(density.dnl)), density.histogram, density.dnl, density.inl[:-1]]),
+               fmt=["%d", "%d", "%.6f", "%.6f"], header="code hits dnl_lsb inl_lsb (INL at the code's lower transition)")
+
     figures = {
         "dnl_lsb": density.dnl_lsb,
         "dnl_code": density.dnl_code,

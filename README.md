@@ -18,7 +18,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 | bias | xschem/bias.sch | mirror from IREF with power-down, supply divider on the VBN diode, start-charge dummies on VBN and VBP, VREF divider |
 | fine_core | xschem/fine_core.sch, layout/fine_core.tcl | ring (xschem/ring.sch), node buffers, four double-tail samplers with NOR latches (xschem/sampler.sch); drawn in Magic and simulated extracted |
 | logic | rtl/, flow/ | LFSR behind the kit's integrated clock gate, stop synchronisers, W, OVF, EARLY, read-out register; taken through the stock OpenROAD flow with no clock buffer tree |
-| channel | spice/channel.spice | the four blocks; the logic is either RTL through d_cosim (spice/logic_cosim.spice) or the synthesised netlist on kit cells |
+| channel | spice/channel.spice | the four blocks; the logic is either RTL through d_cosim (spice/logic_cosim.spice) or the routed netlist on kit cells with its wire capacitance (build/flow/chrono_logic.spice, from flow/routed_spice.py) |
 
 ## Results
 
@@ -86,7 +86,7 @@ CI took 1572 s on 8 cores in that run and 2017 s in the identical run of 8e7a838
 
 ## Using it
 
-The tools come with the machine image: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Verilator, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python needs pytest and NumPy.
+The tools come with the machine image: ngspice 45 with d_cosim, xschem, Magic, Netgen, KLayout, Yosys with read_slang, Verilator, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`, the sky130A PDK under `PDK_ROOT`, and `signoff`, the project's sign-off command. Python needs pytest, NumPy and, for the plots, matplotlib.
 
 One conversion at typical, decoded from the shifted-out frame (the figures `code`, `period` and `phase` are the decoded frame, `error_lsb` its error against the measured stop time):
 
@@ -100,9 +100,9 @@ The whole check, which is also what CI runs through `.ci/run`:
 
     make check
 
-`make flow` takes the logic through the stock OpenROAD flow (platform sky130hd, slow and fast libraries, 5% derate, CLK0 and CLK4 at 2.30 ns, SCLK at 10 ns) into build/flow, in about a minute, and writes the routed load of CLK0 and CLK4 that bench aperture simulates. The flow's clock tree builder is handed every clock net to skip (flow/no_tree.tcl), so S0, S4 and the clock gate sit on the CLK0 and CLK4 pin nets and the counter on the gate's output, with no buffer. `make logic-bench` runs the logic's testbench and reset test in Icarus on the RTL and on its kit-cell netlist.
+`make flow` takes the logic through the stock OpenROAD flow (platform sky130hd, slow and fast libraries, 5% derate, CLK0 and CLK4 at 2.30 ns, SCLK at 10 ns) into build/flow, in about a minute, and writes the routed load of CLK0 and CLK4 that bench aperture simulates and the routed cells with the wire capacitance of every net (build/flow/chrono_logic.spice) that benches supply and powerdown simulate. The flow's clock tree builder is handed every clock net to skip (flow/no_tree.tcl), so S0, S4 and the clock gate sit on the CLK0 and CLK4 pin nets and the counter on the gate's output, with no buffer. `make logic-bench` runs the logic's testbench and reset test in Icarus on the RTL and on its kit-cell netlist.
 
-`make layout` draws fine_core into build/layout/fine_core.gds from layout/fine_core.tcl, which places the kit's device generators and wires them, and `make layout-png` renders doc/layout.png. The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make -j4 crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, runs bench ring on fine_core's schematic and on its extracted netlist at the lsb row's twenty combinations and at the crossings, and writes doc/crossings.md; `CROSSINGS_JOBS` (default 4) sets the cores of each of its four runs. The design notes in doc/notes record each design failure met so far, with its cause and fix.
+`make layout` draws fine_core into build/layout/fine_core.gds from layout/fine_core.tcl, which places the kit's device generators and wires them, and `make layout-png` renders doc/layout.png. After `make check`, `make plots` draws the datasheet's plots into doc/ from the runs in build/signoff. The block benches of aqc and the sampler run by hand with `make blocks`, at tt, slow and fast. `make -j4 crossings` runs the aqc and sampler benches and bench ring once at the crossings that the sign-off corners leave out, runs bench ring on fine_core's schematic and on its extracted netlist at the lsb row's twenty combinations and at the crossings, and writes doc/crossings.md; `CROSSINGS_JOBS` (default 4) sets the cores of each of its four runs. The design notes in doc/notes record each design failure met so far, with its cause and fix.
 
 `make check` builds the netlists, the logic and the layout, runs the pytest tests, then `signoff run` on each configuration in signoff/, side by side, and prints their logs when both are done. Only a run that ends in SIGNOFF PASS is signed off. Until then `signoff run` ends in SIGNOFF OPEN, and every row or part that is not met or not built yet is listed with its reason in signoff/pending, which CI prints.
 

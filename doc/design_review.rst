@@ -244,9 +244,9 @@ to R33.
      - Benches bins and model: a scan of one period in 16 runs, then five
        bisection steps between the scan runs around each flip. Undecided
        runs are counted (undecided_runs) with the longest decision
-       (longest_decision_ps). In the CI run of 8e7a838 every run gave a value: bins at
-       slow_rc, and the model at slow in all ten mismatch draws, four of
-       which had one undecided run. pytest cases with known answers: one
+       (longest_decision_ps). In the CI runs of 8e7a838 and f3fb465 every
+       run gave a value: bins at every corner, and the model at tt and slow
+       in all ten mismatch draws. pytest cases with known answers: one
        undecided run between the last early and first late run, every run
        undecided, no decision of one side, an undecided run outside the
        bracket.
@@ -262,23 +262,30 @@ to R33.
        libraries (row clock_latency). Bench aperture loads CLK0 and CLK4
        with the routed net capacitance that the flow extracts, and row
        aperture_margin holds 0.5 bin with it at every corner. The CI run of
-       7be3889 read 0.2 ps of wire latency and a margin of 0.92 bin at slow.
+       f3fb465 read 0.07 ps of wire latency and a margin of 0.94 bin at
+       slow.
    * - R20
      - The start cell's NAND is not starved, so bin 7 is 16% long at slow
        and 14% short at fast, and with mismatch the worst bin reaches 35 to
        42% of T/8 at slow.
      - serious for margin
      - A start cell starved from the same bias, re-trimmed on the drawn core.
-     - None yet. It is taken once the whole specification is built, or at
-       once if the DNL row misses. Row bin_error shows its effect and is
+     - None yet. The DNL row is met (0.36 LSB at slow over ten draws in the
+       CI run of f3fb465), so the starved start cell was not built; row
+       bin_error shows the start cell's share with mismatch and stays
        pending.
    * - R21
      - The active current grew to 433.3 uA, 3.7% under its limit, and no
        breakdown by block shows where.
      - minor
      - The supply bench splits the current by block.
-     - None yet. Row active_current at tt holds the total only. The split
-       comes with the routed clock network in the supply bench.
+     - Bench supply prints the current of aqc, bias, fine_core and the
+       logic and the bench's reference (aqc_ua, bias_ua, core_ua, logic_ua,
+       reference_ua). In the CI run of f3fb465: 417.0 uA, of which fine_core
+       211.0, logic 140.4, bias 55.5, reference 10.1 and aqc 0.003 uA. The
+       datasheet plots the breakdown, and the design note "fine_core: the
+       copies of the node buffer switched an unused inverter" splits
+       fine_core's share by group.
    * - R22
      - The samplers read the ring d_s after STOP, so every decoded boundary
        lies d_s before its node crossing and code 0 starts before the first
@@ -290,7 +297,7 @@ to R33.
        spans its stops beyond codes 0 and 4087.
      - Bench conversion bisects the STOP time at which F0 flips before the
        crossing that starts period 4, in six short start-up runs, and places
-       its photons from the decoded start of code 0. In the CI run of 8e7a838 the pair
+       its photons from the decoded start of code 0. In the CI run of f3fb465 the pair
        decoded to codes 31 and 32 (periods 3 and 4) at every corner. The
        model spans four codes beyond codes 0 and 4087, and at slow its code
        0 starts before EN's rise, so the stops there read EARLY.
@@ -302,7 +309,7 @@ to R33.
      - Bench model: 2,000 stops a code on an even grid. pytest cases: equal
        bins give DNL and INL within 0.01 LSB of zero, one bin 1.5 times wide
        gives +0.5 and -0.5/7, a linear period drift gives the INL worked by
-       hand and its sign. Row inl at every corner in the CI run of 8e7a838.
+       hand and its sign. Row inl at every corner in the CI run of f3fb465.
    * - R24
      - The model, its fault, the agreement run and the flow push CI past 30
        minutes unless each run is budgeted.
@@ -310,7 +317,7 @@ to R33.
      - bin_error reads the model's figures, each model run keeps to 150 CPU
        s, and the fault aims at a one-corner row.
      - CI wall time on a fresh clone, recorded in the README with the CPU
-       time of each bench. The flip search steps at 20 ps and the
+       time of each bench (1762 s in the CI run of f3fb465). The flip search steps at 20 ps and the
        conversions, the agreement run and pdcycle keep the 20 ps step only
        while the ring runs.
    * - R25
@@ -320,11 +327,14 @@ to R33.
      - serious
      - The supply, power-down and aperture benches simulate the routed
        clock load.
-     - Bench flow prints the clock buffers (row clock_buffers) and the routed
-       wire capacitance of CLK0, CLK4 and the gated clock, and bench aperture
-       simulates that load. The supply and power-down benches still run the
-       synthesised netlist without routed wire, so active_current is not
-       covered for it yet.
+     - Benches supply and powerdown simulate the routed cells with
+       OpenRCX's capacitance on every net (flow/routed_spice.py, checked
+       against the flow's clock wire figures by a pytest case), and bench
+       aperture lumps the routed clock load. Rows active_current (at most
+       450 uA) and active_margin (at most 427 uA) at tt read 417.0 uA in the
+       CI run of f3fb465, and bench flow prints the clock buffers (row
+       clock_buffers, 0) and the wire of CLK0, CLK4 and the gated clock
+       (1.6, 1.1 and 13.5 fF).
    * - R26
      - A STOP already high when EN rises fires the samplers with EN, within
        16 ps of N0's first crossing at slow, and the frame read code 0 with
@@ -347,8 +357,9 @@ to R33.
        so N0 floats and can clock CLK0 before EN.
      - minor
      - The starved start cell gets the EN-gated bypass of the stages.
-     - None yet, since R20's fix is not built. Rows pd_clock_edges and
-       powerdown_current will cover it.
+     - None yet, since R20's fix is not built and the present start cell's
+       NAND has its own path to the rails. Rows pd_clock_edges and
+       powerdown_current would cover it.
    * - R29
      - The stages' 1/f noise hardly changes within a gate, so counting it as
        edge jitter understates it at period 511 by up to 64 times.
@@ -388,5 +399,8 @@ to R33.
        19 clkbuf_16 that the supply bench did not simulate.
      - serious
      - No buffer tree (R30).
-     - Row clock_buffers on bench flow. The active current on the routed
-       netlist is not covered yet (see R25).
+     - Row clock_buffers on bench flow (0), and rows active_current and
+       active_margin on the routed netlist (417.0 uA at tt in the CI run of
+       f3fb465). The first routed run read 500.8 uA, and the design note
+       "supply: the routed logic's wire and the parity tree on the running
+       LFSR" gives the steps that brought it down.

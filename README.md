@@ -22,67 +22,89 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit b0b02ba with HOME empty (8 cores, 1572 s for the whole of `.ci/run`). The run on commit 8e7a838 gave a byte-identical values.csv. fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 646.6 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (315.8 to 347.2 ps), and its planted fault caught by LVS.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit f3fb465 with HOME empty (8 cores, 1762 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 642.1 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (316.0 to 347.6 ps), and its planted fault caught by LVS. doc/datasheet.md gives the channel as a user sees it, with the plots of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| lsb (T/8, twenty combinations) | at most 400 ps | 347.2 ps | fast_rc, 85 C, 1.98 V | met, extracted |
+| lsb (T/8, twenty combinations) | at most 400 ps | 347.6 ps | fast_rc, 85 C, 1.98 V | met, extracted |
 | range (511 T, twenty combinations) | at least 1.0 us | 1.179 us | slow, -20 C, 1.98 V | met, extracted |
 | startup (period error from period 2) | at most 1% | 0.29% | fast | met, extracted |
-| conversion (six start-up conversions) | within 1.5 LSB | 0.10 LSB | slow | met, extracted |
-| frame (photon near 750 ns) | within 1.5 LSB | 0.24 LSB | tt | met, extracted |
-| active_current | at most 450 uA | 443.6 uA | tt | met, extracted, without the routed wire |
-| powerdown_current | at most 5 uA | 3.41 uA | fast | met, extracted |
+| conversion (six start-up conversions) | within 1.5 LSB | 0.10 LSB | fast | met, extracted |
+| frame (photon near 750 ns) | within 1.5 LSB | 0.72 LSB | tt | met, extracted |
+| active_current (routed logic and its wire) | at most 450 uA | 417.0 uA | tt | met, extracted |
+| powerdown_current (routed logic) | at most 5 uA | 3.30 uA | fast | met, extracted |
 | dnl (model, ten mismatch draws) | within 0.6 LSB | 0.36 LSB | slow, draw 8, code 7 | met, extracted |
-| inl (model, stretch) | within 1.0 LSB | 0.25 LSB | slow_rc, transition 200 | met, extracted |
+| inl (model, stretch) | within 1.0 LSB | 0.23 LSB | slow, transition 304 | met, extracted |
 | agreement (model against transistors) | within 0.5 LSB | 0 LSB | tt | met, extracted |
 | logic_bench (1097 frames, RTL and kit-cell netlist) | 0 failures | 0 | Icarus | met |
 | logic_reset (RTL and kit-cell netlist) | 0 unknown outputs | 0 | Icarus | met |
-| setup_slack (routed, 5% derate) | at least 0 ns | 0.183 ns | ss_n40C_1v60 | met |
-| hold_slack (routed, 5% derate) | at least 0 ns | 0.163 ns | ff_n40C_1v95 | met |
+| setup_slack (routed, 5% derate) | at least 0 ns | 0.205 ns | ss_n40C_1v60 | met |
+| hold_slack (routed, 5% derate) | at least 0 ns | 0.170 ns | ff_n40C_1v95 | met |
 | route (detailed router violations) | 0 | 0 | routed block | met |
 
 The project adds rows of its own, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
+| active_margin (active current with the routed logic) | at most 427 uA | 417.0 uA | tt | met |
 | startup_settle (period error from period 2) | at most 0.3% | 0.29% | fast | met |
 | startup_drift (time error accumulated over periods 2 to 511) | at most 0.5 LSB | 0.20 LSB | slow | met |
-| frame_deep (photon near 750 ns) | within 1.5 LSB | 0.84 LSB | slow | met |
+| frame_deep (photon near 750 ns) | within 1.5 LSB | 1.14 LSB | slow | met |
 | early_stop (photon 20 ns before EN, frame read) | no hit | no hit | every corner | met |
 | pd_clock_edges (clock edges between PD release and EN) | 0 | 0 | every corner | met |
-| pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 1.20 LSB | slow_rc | met |
-| aperture_margin (S0 and S4 against the decoded phase boundaries, routed clock load) | at least 0.5 bin | 0.916 bin | slow | met |
+| pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 1.17 LSB | slow_rc | met |
+| aperture_margin (S0 and S4 against the decoded phase boundaries, routed clock load) | at least 0.5 bin | 0.936 bin | slow | met |
 | clock_buffers (on CLK0, CLK4 and the gated clock) | 0 | 0 | routed block | met |
-| clock_latency (routed wire from the CLK0 and CLK4 pins to S0 and S4) | at most 25 ps | 0.21 ps | ff_n40C_1v95 | met |
+| clock_latency (routed wire from the CLK0 and CLK4 pins to S0 and S4) | at most 25 ps | 0.07 ps | ff_n40C_1v95 | met |
 | dnl_typical (model, nominal devices) | within 0.6 LSB | 0.12 LSB | tt | met |
 | code_gross (model hits more than 4 LSB from their stop) | 0 | 0 | every corner | met |
-| sampler_split (rising against falling flip) | at most 0.1 bin | 0.131 bin | slow | missed at tt, slow and slow_rc, pending |
-| bin_error (worst bin against T/8, model, ten mismatch draws at tt and at slow) | at most 17% | 34.4% | slow, draw 8 | missed in 3 tt and 8 slow draws, pending |
+| sampler_split (rising against falling flip) | at most 0.1 bin | 0.130 bin | slow | missed at tt, slow and slow_rc, pending |
+| bin_error (worst bin against T/8, model, ten mismatch draws at tt and at slow) | at most 17% | 34.4% | slow, draw 8 | missed in 3 tt and 9 slow draws, pending |
 
 The same run at each corner (the ring's period over both supply and temperature ends; the model's figures and bin_error with nominal devices):
 
 | Corner | period, ns | startup, % | drift, LSB | conversion, LSB | frame, LSB | pd_conversion, LSB | aperture, bin | split, bin | bin_error, % | DNL, LSB | INL, LSB |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.453 to 2.642 | 0.019 | 0.015 | 0.10 | 0.24 | 0.02 | 1.67 | 0.102 | 10.9 | 0.12 | 0.12 |
-| slow | 2.307 to 2.613 | 0.279 | 0.198 | 0.10 | 0.84 | 0.93 | 0.92 | 0.131 | 12.5 | 0.13 | 0.22 |
-| fast | 2.695 to 2.738 | 0.291 | 0.146 | 0.10 | 0.04 | 0.54 | 1.71 | 0.064 | 14.0 | 0.14 | 0.17 |
-| slow_rc | 2.337 to 2.748 | 0.289 | 0.154 | 0.10 | 0.76 | 1.14 | 1.00 | 0.108 | 10.9 | 0.11 | 0.25 |
-| fast_rc | 2.576 to 2.778 | 0.244 | 0.156 | 0.10 | 0.07 | 0.68 | 1.70 | 0.066 | 14.0 | 0.14 | 0.17 |
+| tt | 2.454 to 2.643 | 0.016 | 0.011 | 0.10 | 0.72 | 0.09 | 1.69 | 0.101 | 11.0 | 0.12 | 0.12 |
+| slow | 2.308 to 2.614 | 0.280 | 0.198 | 0.10 | 1.14 | 0.95 | 0.94 | 0.130 | 12.5 | 0.13 | 0.23 |
+| fast | 2.697 to 2.741 | 0.290 | 0.157 | 0.10 | 0.51 | 0.70 | 1.70 | 0.065 | 14.1 | 0.14 | 0.17 |
+| slow_rc | 2.339 to 2.748 | 0.290 | 0.155 | 0.10 | 1.11 | 1.17 | 1.03 | 0.108 | 10.9 | 0.11 | 0.21 |
+| fast_rc | 2.577 to 2.781 | 0.235 | 0.185 | 0.10 | 0.43 | 0.18 | 1.69 | 0.064 | 14.1 | 0.14 | 0.17 |
 
-The extracted ring period lies between 2.307 ns (slow, -20 C, 1.98 V) and 2.778 ns (fast_rc, 85 C, 1.98 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits.
+The extracted ring period lies between 2.308 ns (slow, -20 C, 1.98 V) and 2.781 ns (fast_rc, 85 C, 1.98 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits.
 
-The logic is routed with no buffer on any clock, so S0 and S4 sit on the CLK0 and CLK4 pin nets 0.2 ps of wire from the pins, and the counter on the integrated clock gate's output. The routed CLK0, CLK4 and gated clock carry 2.7, 4.9 and 13.2 fF of wire. Bench aperture loads CLK0 and CLK4 with the routed capacitance beyond S0's and S4's own clock pins (8.87 and 8.69 fF, from OpenRCX on the routed block) and keeps 134 ps before the 0.5 bin margin at slow (174 ps at slow_rc, 370 ps at tt, 540 and 556 ps at fast and fast_rc). The worst setup path at the slow library is the LFSR state into the registered OVF compare (0.18 ns), and the worst hold path is SLOAD into the first read-out bit. EARLY turns a stop that was already high when EN rose into a frame with no hit, and the transistor run with the photon 20 ns before EN reads no hit at every corner. The active current was 433.3 uA before EARLY, the registered compare and the integrated clock gate, and the supply bench still simulates the synthesised logic without its routed wire, so the 443.6 uA leave out about 21 fF of clock wire.
+A single frame carries the samplers' lead, since there is no offset to remove: the decoded boundaries lead the node crossings by 137 ps at tt and 260 ps at slow, so a lone photon reads 0.3 to 1.3 LSB above its stop code at slow, depending on where it falls in its bin. The frame and pd_conversion figures move between runs as the period moves the photon within its bin (frame at tt read 0.24 LSB in the run of b0b02ba and 0.72 LSB here, with the period 0.07% longer).
 
-The crossings report that `make crossings` writes compares the ring's period on fine_core's schematic and on its extracted netlist: the drawn wiring lengthens it by 41 to 66% over the twenty combinations and the crossings, so the stages are sized for the drawn core, and on the schematic alone the range row would miss (0.756 us at slow, -20 C, 1.98 V).
+### Active current
 
-The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. With nominal devices, the flip search of bench bins finds that F flips for a STOP 165 to 178 ps before its node crosses VREF at tt and 268 to 284 ps before at slow, so every decoded code boundary leads its node crossing by that much. The search scans one period in 16 runs and bisects each flip in five more, to about 5 ps, and a run that leaves F between the rails at the balance point is bracketed by the decided runs around it. sampler_split is met at fast and fast_rc only (0.102 bin at tt, 0.131 at slow, 0.108 at slow_rc). With nominal devices bin_error is met at every corner (at most 14.0%), but over ten mismatch draws the worst bin is 7.8 to 23.4% off at tt and 15.6 to 34.4% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
+Benches supply and powerdown simulate the routed logic that `make flow` builds, its cells with OpenRCX's capacitance on every net (202 fF in all, 13.5 fF on the gated clock, 1.6 and 1.1 fF on CLK0 and CLK4), and read one ammeter a block:
 
-Bench conversion finds the decoded boundary before period 4 with a short F0 search (137 ps before the crossing at tt, 252 ps at slow) and places its photons from the decoded start of code 0, so the pair at 3.95 and 4.05 periods read codes 31 and 32 (periods 3 and 4) at every corner, and all six read 10, 31, 32, 61, 83 and 126. Bench agreement places the same six stops on the model's bins at tt, runs them on transistors and gave the model's codes for the measured STOP times exactly (error 0 LSB).
+| Block | Active, tt, uA | Power-down, fast, uA |
+|---|---|---|
+| fine_core | 211.0 | 2.76 |
+| logic | 140.4 | 0.016 |
+| bias | 55.5 | 0.31 |
+| reference (the bench's 10 uA) | 10.1 | in bias |
+| aqc | 0.003 | 0.21 |
+| total | 417.0 | 3.30 |
 
-The model's DNL at slow over the ten draws lies between 0.16 and 0.36 LSB, and in seven draws the worst code lies in the first period (codes 3 to 8), whose period is about 1% longer than the settled one. The INL stays within 0.38 LSB over the draws, and no hit lands more than 4 LSB from its stop. At slow the decoded start of code 0 lies up to 77 ps before EN's rise in some draws (10 ps with nominal devices), and stops there read EARLY, so the first code loses that part of its width. The jitter estimate from .noise puts the ring's period error at 1027 to 1349 ppm rms over a gate, 4.2 to 5.5 LSB rms by period 511, almost all of it the flicker noise of the VBN diode (design note "model: ring period noise from the flicker noise of the bias"). It is an estimate, since ngspice has no periodic noise analysis, and the specification sets no limit on it.
+The synthesised netlist without wire read 443.4 uA, and the routed one 500.8 uA at first, most of the rise in the parity tree of the read-out register, which toggled with the LFSR. The parity bit is now formed from the loaded register, timing repair adds no buffers, and the node buffer copies on N1 to N3 no longer switch their second inverter. The design notes "supply: the routed logic's wire and the parity tree on the running LFSR" and "fine_core: the copies of the node buffer switched an unused inverter" give each step with its run.
 
-CI took 1572 s on 8 cores in that run and 2017 s in the identical run of 8e7a838, so the wall time moves by several minutes between runs on this machine. The CPU time summed per bench in the run of b0b02ba was: model 3000 s (25 runs of 106 to 133 s), ring 1867 s (20 runs), conversion 1233 s, startup 1155 s, frame 633 s, supply 572 s, aperture 516 s, pdcycle 507 s, bins 355 s, agreement 250 s, early 200 s, logic 15 s and powerdown 5 s, and the ring-stage fault's model run 113 s. The model's runs and the ring bench's twenty hold most of it.
+### Logic and flow
+
+The logic is routed with no buffer on any clock, so S0 and S4 sit on the CLK0 and CLK4 pin nets 0.07 ps of wire from the pins, and the counter on the integrated clock gate's output. Bench aperture loads CLK0 and CLK4 with the routed capacitance beyond S0's and S4's own clock pins, from OpenRCX on the routed block, and keeps 0.94 bin at slow. The setup slack at the slow library is 0.205 ns and the hold slack at the fast library 0.170 ns. EARLY turns a stop that was already high when EN rose into a frame with no hit, and the transistor run with the photon 20 ns before EN reads no hit at every corner.
+
+The crossings report that `make crossings` writes compares the ring's period on fine_core's schematic and on its extracted netlist: the drawn wiring lengthens it by 41 to 66% over the twenty combinations and the crossings, so the stages are sized for the drawn core, and on the schematic alone the range row would miss (0.756 us at slow, -20 C, 1.98 V). The report predates the change to the node buffer copies.
+
+### Samplers and model
+
+The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. The flip search of bench bins scans one period in 16 runs and bisects each flip in five more, to about 5 ps, and a run that leaves F between the rails at the balance point is bracketed by the decided runs around it. sampler_split is met at fast and fast_rc only (0.101 bin at tt, 0.130 at slow, 0.108 at slow_rc). With nominal devices bin_error is met at every corner (at most 14.1%), but over ten mismatch draws the worst bin is 7.8 to 23.4% off at tt and 15.6 to 34.4% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
+
+Bench conversion finds the decoded boundary before period 4 with a short F0 search and places its photons from the decoded start of code 0, so the pair at 3.95 and 4.05 periods read codes 31 and 32 (periods 3 and 4) at every corner, and all six read 10, 31, 32, 61, 83 and 126. Bench agreement places the same six stops on the model's bins at tt, runs them on transistors and gave the model's codes for the measured STOP times exactly (error 0 LSB).
+
+The model's DNL at slow over the ten draws lies between 0.16 and 0.36 LSB, and in eight draws the worst code lies in the first period (codes 3 to 8), whose period is about 1% longer than the settled one. The INL stays within 0.37 LSB over the draws, and no hit lands more than 4 LSB from its stop. At slow the decoded start of code 0 lies up to 83 ps before EN's rise in some draws (10 ps with nominal devices), and stops there read EARLY, so the first code loses that part of its width. The jitter estimate from .noise puts the ring's period error at 1027 to 1349 ppm rms over a gate, 4.2 to 5.5 LSB rms by period 511, almost all of it the flicker noise of the VBN diode (design note "model: ring period noise from the flicker noise of the bias"). It is an estimate, since ngspice has no periodic noise analysis, and the specification sets no limit on it.
+
+CI took 1762 s on 8 cores in that run, while simulations outside CI shared the machine; the wall time moves by several minutes between runs on this machine (1572 s and 2017 s for identical runs of earlier commits). The CPU time summed per bench was: model 2850 s (25 runs), ring 2329 s (20 runs), conversion 1342 s, startup 1284 s, frame 660 s, aperture 648 s, supply 641 s, pdcycle 598 s, bins 456 s, agreement 250 s, early 224 s, logic 14 s and powerdown 4 s, and the ring-stage fault's model run 116 s.
 
 ## Using it
 

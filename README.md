@@ -88,7 +88,7 @@ Benches supply and powerdown simulate the routed logic that `make flow` builds, 
 | aqc | 0.003 | 0.21 |
 | total | 417.0 | 3.30 |
 
-The synthesised netlist without wire read 443.4 uA, and the routed one 500.8 uA at first, most of the rise in the parity tree of the read-out register, which toggled with the LFSR. The parity bit is now formed from the loaded register, timing repair adds no buffers, and the node buffer copies on N1 to N3 no longer switch their second inverter. The design notes "supply: the routed logic's wire and the parity tree on the running LFSR" and "fine_core: the copies of the node buffer switched an unused inverter" give each step with its run.
+The synthesised netlist without wire read 443.4 uA, and the routed one 500.8 uA at first, most of the rise in the parity tree of the read-out register, which toggled with the LFSR. The parity bit is now formed from the loaded register, timing repair adds no buffers, and the node buffer copies on N1 to N3 no longer switch their second inverter. The design notes "supply: the routed logic's wire and the parity tree on the running LFSR" and "fine_core: the copies of the node buffer switched an unused inverter" give each step with its run. The design note "fine_core: where its active current goes" splits fine_core's share by group on its schematic (ring 133.1, node buffers 28.9 and 30.4, clock drivers 22.5 uA, samplers idle).
 
 ### Logic and flow
 

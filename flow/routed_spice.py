@@ -63,9 +63,9 @@ def read_verilog(path, top):
                 step = -1 if high >= low else 1
                 ports += [f"{name}[{bit}]" for bit in range(high, low + step, step)]
             continue
-        if statement.startswith("wire ") or statement.startswith("assign "):
-            if statement.startswith("assign "):
-                raise SystemExit(f"assign left in the routed netlist: {statement}")
+        if statement.startswith("assign "):
+            raise SystemExit(f"assign left in the routed netlist: {statement}")
+        if statement.startswith("wire "):
             continue
         instance = re.fullmatch(r"(\S+)\s+(\\\S+ |\S+)\s*\((.*)\)", statement)
         if not instance:
@@ -163,13 +163,14 @@ def main(verilog_path, spef_path, kit_spice, interface_spice, top, out_path):
     nets = set(labels)
     for _, _, pins in instances:
         nets |= set(pins.values())
-    used = set(labels.values()) | {"VDD", "VSS"}
+    # SPICE node names are case-blind
+    used = {label.upper() for label in labels.values()} | {"VDD", "VSS"}
     for net in sorted(nets - set(labels)):
         label = "w_" + re.sub(r"\W", "_", net)
-        if label.upper() in {name.upper() for name in used}:
+        if label.upper() in used:
             raise SystemExit(f"net {net} and another share the SPICE name {label}")
         labels[net] = label
-        used.add(label)
+        used.add(label.upper())
     unknown = (set(ground) | {name for pair in coupling for name in pair}) - nets
     if unknown:
         raise SystemExit(f"SPEF nets not in the routed netlist: {sorted(unknown)[:5]}")

@@ -32,10 +32,11 @@ class SimulationError(RuntimeError):
     pass
 
 
-def kit_cells(text):
-    """Subcircuits of the kit's standard cells that a deck instantiates."""
+def kit_cells(text, netlist=""):
+    """Subcircuits of the kit's standard cells that a deck instantiates and the netlist does not define."""
     lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
     names = set(re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(lines)))
+    names -= {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE)}
     if not names:
         return ""
     library = KIT_CELLS.read_text()
@@ -71,7 +72,7 @@ def prepare(deck, folder, header, netlist_path):
     netlist = netlist_path.read_text()
     body = inner_names(inline(body).replace("$ROOT", str(ROOT)), netlist)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    cells = kit_cells(body)
+    cells = kit_cells(body, netlist)
     if cells:
         (folder / "kit_cells.spice").write_text(cells)
     includes = [f".include {header}", f".include {netlist_path}"] + ([".include kit_cells.spice"] if cells else [])

@@ -36,6 +36,14 @@ def test_kit_cells_come_from_the_kit():
         bench.kit_cells("x1 a b sky130_fd_sc_hd__nokit_1")
 
 
+def test_kit_cells_in_the_netlist_are_not_added():
+    deck = "xs0 clk d r 0 0 vdd vdd q sky130_fd_sc_hd__dfrtp_1\nx1 a vss vss vdd vdd y sky130_fd_sc_hd__inv_1"
+    netlist = ".SUBCKT sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n"
+    cells = bench.kit_cells(deck, netlist)
+    assert cells.startswith(".subckt sky130_fd_sc_hd__inv_1")
+    assert "dfrtp_1" not in cells
+
+
 def test_a_failed_analysis_fails(tmp_path):
     good = tmp_path / "good.sp"
     good.write_text("good\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")

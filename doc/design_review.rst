@@ -281,8 +281,8 @@ to R33.
      - The supply bench splits the current by block.
      - Bench supply prints the current of aqc, bias, fine_core and the
        logic and the bench's reference (aqc_ua, bias_ua, core_ua, logic_ua,
-       reference_ua). In the CI run of f3fb465: 417.0 uA, of which fine_core
-       211.0, logic 140.4, bias 55.5, reference 10.1 and aqc 0.003 uA. The
+       reference_ua). In the CI run of c7b5c59: 537.3 uA, of which fine_core
+       216.0, logic 255.7, bias 55.5, reference 10.1 and aqc 0.003 uA. The
        datasheet plots the breakdown, and the design note "fine_core: the
        copies of the node buffer switched an unused inverter" splits
        fine_core's share by group.
@@ -331,10 +331,10 @@ to R33.
        OpenRCX's capacitance on every net (flow/routed_spice.py, checked
        against the flow's clock wire figures by a pytest case), and bench
        aperture lumps the routed clock load. Rows active_current (at most
-       450 uA) and active_margin (at most 427 uA) at tt read 417.0 uA in the
-       CI run of f3fb465, and bench flow prints the clock buffers (row
-       clock_buffers, 0) and the wire of CLK0, CLK4 and the gated clock
-       (1.6, 1.1 and 13.5 fF).
+       450 uA) and active_margin (at most 427 uA) at tt read 537.3 uA in the
+       CI run of c7b5c59 and are not met (R34), and bench flow prints the
+       clock buffers (row clock_buffers, 0) and the wire of CLK0, CLK4 and
+       the gated clock (1.4, 2.6 and 8.4 fF).
    * - R26
      - A STOP already high when EN rises fires the samplers with EN, within
        16 ps of N0's first crossing at slow, and the frame read code 0 with
@@ -390,17 +390,24 @@ to R33.
      - The OVF compare from the set flop of the seed failed setup at slow by
        0.44 ns.
      - serious
-     - The compare is decoded one advance early and registered, and the
-       flow maps the seed bit on a reset flop.
-     - Row setup_slack on bench flow. Logic bench gates with counts past the
-       wrap up to 1019 periods.
+     - The flow maps the seed bit on a reset flop, and the compare then
+       meets setup without a pipeline register.
+     - Row setup_slack on bench flow (0.198 ns at slow in the CI run of
+       c7b5c59). Logic bench gates with counts past the wrap up to 1019
+       periods.
    * - R33
      - The stock routed block spent 73% of its 1.28 mW in a clock network of
        19 clkbuf_16 that the supply bench did not simulate.
      - serious
      - No buffer tree (R30).
      - Row clock_buffers on bench flow (0), and rows active_current and
-       active_margin on the routed netlist (417.0 uA at tt in the CI run of
-       f3fb465). The first routed run read 500.8 uA, and the design note
-       "supply: the routed logic's wire and the parity tree on the running
-       LFSR" gives the steps that brought it down.
+       active_margin on the routed netlist (R34). The first routed run read
+       500.8 uA, and the design note "supply: the routed logic's wire and
+       the parity tree on the running LFSR" gives the steps that brought it
+       down.
+   * - R34
+     - Extracted kit cells raised bench supply to 552.8 uA at tt.
+     - serious
+     - Extracted kit cells in every bench. None within this architecture.
+     - Rows active_current, active_margin (pending); design note "supply:
+       the kit cells' layout capacitance in the routed logic".

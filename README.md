@@ -22,7 +22,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit f3fb465 with HOME empty (8 cores, 1762 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 642.1 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (316.0 to 347.6 ps), and its planted fault caught by LVS. doc/datasheet.md gives the channel as a user sees it, with the plots of the same run.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit c7b5c59 with HOME empty (8 cores, 1858 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics, and every kit cell, in the routed logic and in the benches, is simulated from the kit's layout, extracted with capacitance only. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 642.1 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (316.0 to 347.6 ps), and its planted fault caught by LVS. doc/datasheet.md gives the channel as a user sees it, with the plots of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -31,45 +31,45 @@ The figures below come from the `signoff run` that `.ci/run` made on a fresh clo
 | startup (period error from period 2) | at most 1% | 0.29% | fast | met, extracted |
 | conversion (six start-up conversions) | within 1.5 LSB | 0.10 LSB | fast | met, extracted |
 | frame (photon near 750 ns) | within 1.5 LSB | 0.72 LSB | tt | met, extracted |
-| active_current (routed logic and its wire) | at most 450 uA | 417.0 uA | tt | met, extracted |
+| active_current (routed logic and its wire) | at most 450 uA | 537.3 uA | tt | **not met**, extracted, pending |
 | powerdown_current (routed logic) | at most 5 uA | 3.30 uA | fast | met, extracted |
-| dnl (model, ten mismatch draws) | within 0.6 LSB | 0.36 LSB | slow, draw 8, code 7 | met, extracted |
-| inl (model, stretch) | within 1.0 LSB | 0.23 LSB | slow, transition 304 | met, extracted |
+| dnl (model, ten mismatch draws) | within 0.6 LSB | 0.34 LSB | slow, draw 8, code 7 | met, extracted |
+| inl (model, stretch) | within 1.0 LSB | 0.26 LSB | slow_rc, transition 188 | met, extracted |
 | agreement (model against transistors) | within 0.5 LSB | 0 LSB | tt | met, extracted |
 | logic_bench (1097 frames, RTL and kit-cell netlist) | 0 failures | 0 | Icarus | met |
 | logic_reset (RTL and kit-cell netlist) | 0 unknown outputs | 0 | Icarus | met |
-| setup_slack (routed, 5% derate) | at least 0 ns | 0.205 ns | ss_n40C_1v60 | met |
-| hold_slack (routed, 5% derate) | at least 0 ns | 0.170 ns | ff_n40C_1v95 | met |
+| setup_slack (routed, 5% derate) | at least 0 ns | 0.198 ns | ss_n40C_1v60 | met |
+| hold_slack (routed, 5% derate) | at least 0 ns | 0.151 ns | ff_n40C_1v95 | met |
 | route (detailed router violations) | 0 | 0 | routed block | met |
 
 The project adds rows of its own, from the same run:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| active_margin (active current with the routed logic) | at most 427 uA | 417.0 uA | tt | met |
+| active_margin (active current with the routed logic) | at most 427 uA | 537.3 uA | tt | **not met**, pending |
 | startup_settle (period error from period 2) | at most 0.3% | 0.29% | fast | met |
 | startup_drift (time error accumulated over periods 2 to 511) | at most 0.5 LSB | 0.20 LSB | slow | met |
 | frame_deep (photon near 750 ns) | within 1.5 LSB | 1.14 LSB | slow | met |
 | early_stop (photon 20 ns before EN, frame read) | no hit | no hit | every corner | met |
 | pd_clock_edges (clock edges between PD release and EN) | 0 | 0 | every corner | met |
 | pd_conversion (the gate after 3 us of power-down) | within 1.5 LSB | 1.17 LSB | slow_rc | met |
-| aperture_margin (S0 and S4 against the decoded phase boundaries, routed clock load) | at least 0.5 bin | 0.936 bin | slow | met |
+| aperture_margin (S0 and S4 against the decoded phase boundaries, routed clock load) | at least 0.5 bin | 1.08 bin | slow | met |
 | clock_buffers (on CLK0, CLK4 and the gated clock) | 0 | 0 | routed block | met |
-| clock_latency (routed wire from the CLK0 and CLK4 pins to S0 and S4) | at most 25 ps | 0.07 ps | ff_n40C_1v95 | met |
+| clock_latency (routed wire from the CLK0 and CLK4 pins to S0 and S4) | at most 25 ps | 0.14 ps | ff_n40C_1v95 | met |
 | dnl_typical (model, nominal devices) | within 0.6 LSB | 0.12 LSB | tt | met |
 | code_gross (model hits more than 4 LSB from their stop) | 0 | 0 | every corner | met |
-| sampler_split (rising against falling flip) | at most 0.1 bin | 0.130 bin | slow | missed at tt, slow and slow_rc, pending |
-| bin_error (worst bin against T/8, model, ten mismatch draws at tt and at slow) | at most 17% | 34.4% | slow, draw 8 | missed in 3 tt and 9 slow draws, pending |
+| sampler_split (rising against falling flip) | at most 0.1 bin | 0.130 bin | slow | **not met** at tt, slow and slow_rc, pending |
+| bin_error (worst bin against T/8, model, ten mismatch draws at tt and at slow) | at most 17% | 32.9% | slow, draw 8 | **not met** in 2 tt and 9 slow draws, pending |
 
 The same run at each corner (the ring's period over both supply and temperature ends; the model's figures and bin_error with nominal devices):
 
 | Corner | period, ns | startup, % | drift, LSB | conversion, LSB | frame, LSB | pd_conversion, LSB | aperture, bin | split, bin | bin_error, % | DNL, LSB | INL, LSB |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.454 to 2.643 | 0.016 | 0.011 | 0.10 | 0.72 | 0.09 | 1.69 | 0.101 | 11.0 | 0.12 | 0.12 |
-| slow | 2.308 to 2.614 | 0.280 | 0.198 | 0.10 | 1.14 | 0.95 | 0.94 | 0.130 | 12.5 | 0.13 | 0.23 |
-| fast | 2.697 to 2.741 | 0.290 | 0.157 | 0.10 | 0.51 | 0.70 | 1.70 | 0.065 | 14.1 | 0.14 | 0.17 |
-| slow_rc | 2.339 to 2.748 | 0.290 | 0.155 | 0.10 | 1.11 | 1.17 | 1.03 | 0.108 | 10.9 | 0.11 | 0.21 |
-| fast_rc | 2.577 to 2.781 | 0.235 | 0.185 | 0.10 | 0.43 | 0.18 | 1.69 | 0.064 | 14.1 | 0.14 | 0.17 |
+| tt | 2.454 to 2.643 | 0.016 | 0.011 | 0.10 | 0.72 | 0.09 | 1.73 | 0.101 | 11.0 | 0.12 | 0.12 |
+| slow | 2.308 to 2.614 | 0.280 | 0.198 | 0.10 | 1.14 | 0.95 | 1.08 | 0.130 | 12.5 | 0.13 | 0.24 |
+| fast | 2.697 to 2.741 | 0.290 | 0.157 | 0.10 | 0.51 | 0.70 | 1.68 | 0.066 | 14.1 | 0.14 | 0.17 |
+| slow_rc | 2.339 to 2.748 | 0.290 | 0.155 | 0.10 | 1.11 | 1.17 | 1.15 | 0.124 | 12.5 | 0.13 | 0.26 |
+| fast_rc | 2.577 to 2.781 | 0.235 | 0.185 | 0.10 | 0.43 | 0.18 | 1.66 | 0.064 | 14.1 | 0.14 | 0.18 |
 
 The extracted ring period lies between 2.308 ns (slow, -20 C, 1.98 V) and 2.781 ns (fast_rc, 85 C, 1.98 V) over the twenty combinations, inside the window of 2.016 to 3.104 ns that leaves 3% on the LSB and range limits.
 
@@ -77,34 +77,36 @@ A single frame carries the samplers' lead, since there is no offset to remove: t
 
 ### Active current
 
-Benches supply and powerdown simulate the routed logic that `make flow` builds, its cells with OpenRCX's capacitance on every net (202 fF in all, 13.5 fF on the gated clock, 1.6 and 1.1 fF on CLK0 and CLK4), and read one ammeter a block:
+Bench supply reads 537.3 uA at tt, so the active current misses the specification's limit of 450 uA, and the project's own row at 427 uA is missed with it. Both rows stay in signoff/pending with that figure.
+
+Benches supply and powerdown simulate the routed logic that `make flow` builds, with OpenRCX's capacitance on every net (193 fF in all, 8.4 fF on the gated clock, 1.4 and 2.6 fF on CLK0 and CLK4). Its kit cells, like every kit cell that a bench instantiates, are simulated from the kit's layout, extracted with capacitance only, since the kit's plain cell SPICE has no junction areas and no wiring inside the cells. One ammeter a block gives:
 
 | Block | Active, tt, uA | Power-down, fast, uA |
 |---|---|---|
-| fine_core | 211.0 | 2.76 |
-| logic | 140.4 | 0.016 |
+| fine_core | 216.0 | 2.76 |
+| logic | 255.7 | 0.016 |
 | bias | 55.5 | 0.31 |
 | reference (the bench's 10 uA) | 10.1 | in bias |
 | aqc | 0.003 | 0.21 |
-| total | 417.0 | 3.30 |
+| total | 537.3 | 3.30 |
 
-The synthesised netlist without wire read 443.4 uA, and the routed one 500.8 uA at first, most of the rise in the parity tree of the read-out register, which toggled with the LFSR. The parity bit is now formed from the loaded register, timing repair adds no buffers, and the node buffer copies on N1 to N3 no longer switch their second inverter. The design notes "supply: the routed logic's wire and the parity tree on the running LFSR" and "fine_core: the copies of the node buffer switched an unused inverter" give each step with its run. The design note "fine_core: where its active current goes" splits fine_core's share by group on its schematic (ring 133.1, node buffers 28.9 and 30.4, clock drivers 22.5 uA, samplers idle).
+The logic runs on every ring period. In a copy of bench supply with one ammeter a logic cell (`signoff sim` at tt, outside CI) its fifteen flops and the clock gate on the ring clocks drew about 245 uA, a flop whose data stands still about 9.3 uA for its clock alone, an LFSR flop about 16 uA and W about 21 uA. With the kit's plain cell SPICE the same deck read 417.0 uA (logic 140.4 uA, CI run of f3fb465). The design note "supply: the kit cells' layout capacitance in the routed logic" gives the split by cell, the three attempts and why the limit is out of reach of this architecture. The earlier steps are in the design notes "supply: the routed logic's wire and the parity tree on the running LFSR" and "fine_core: the copies of the node buffer switched an unused inverter", and the design note "fine_core: where its active current goes" splits fine_core's share by group on its schematic (ring 133.1, node buffers 28.9 and 30.4, clock drivers 22.5 uA, samplers idle).
 
 ### Logic and flow
 
-The logic is routed with no buffer on any clock, so S0 and S4 sit on the CLK0 and CLK4 pin nets 0.07 ps of wire from the pins, and the counter on the integrated clock gate's output. Bench aperture loads CLK0 and CLK4 with the routed capacitance beyond S0's and S4's own clock pins, from OpenRCX on the routed block, and keeps 0.94 bin at slow. The setup slack at the slow library is 0.205 ns and the hold slack at the fast library 0.170 ns. EARLY turns a stop that was already high when EN rose into a frame with no hit, and the transistor run with the photon 20 ns before EN reads no hit at every corner.
+The logic is routed with no buffer on any clock, so S0 and S4 sit on the CLK0 and CLK4 pin nets at most 0.14 ps of wire from the pins, and the counter on the integrated clock gate's output. Bench aperture loads CLK0 and CLK4 with the routed capacitance beyond S0's and S4's own clock pins, from OpenRCX on the routed block, and keeps 1.08 bin at slow. The setup slack at the slow library is 0.198 ns and the hold slack at the fast library 0.151 ns. The OVF flag is registered straight from the compare of the LFSR state, since the seed bit sits on a reset flop and the compare meets setup at the slow library without a pipeline register. EARLY turns a stop that was already high when EN rose into a frame with no hit, and the transistor run with the photon 20 ns before EN reads no hit at every corner.
 
 The crossings report that `make crossings` writes compares the ring's period on fine_core's schematic and on its extracted netlist: the drawn wiring lengthens it by 41 to 66% over the twenty combinations and the crossings, so the stages are sized for the drawn core, and on the schematic alone the range row would miss (0.756 us at slow, -20 C, 1.98 V). The report predates the change to the node buffer copies.
 
 ### Samplers and model
 
-The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. The flip search of bench bins scans one period in 16 runs and bisects each flip in five more, to about 5 ps, and a run that leaves F between the rails at the balance point is bracketed by the decided runs around it. sampler_split is met at fast and fast_rc only (0.101 bin at tt, 0.130 at slow, 0.108 at slow_rc). With nominal devices bin_error is met at every corner (at most 14.1%), but over ten mismatch draws the worst bin is 7.8 to 23.4% off at tt and 15.6 to 34.4% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
+The samplers are clocked by a local driver of STOP AND EN and their tiles are shielded from each other. The flip search of bench bins scans one period in 16 runs and bisects each flip in five more, to about 5 ps, and a run that leaves F between the rails at the balance point is bracketed by the decided runs around it. sampler_split is met at fast and fast_rc only (0.101 bin at tt, 0.130 at slow, 0.124 at slow_rc). With nominal devices bin_error is met at every corner (at most 14.1%), but over ten mismatch draws the worst bin is 7.8 to 23.5% off at tt and 15.6 to 32.9% off at slow. The design notes "sampler: late aperture on the drawn core", "layout: sampler decisions pushed one way by coupling in the tile" and "ring: start cell unbalanced on the drawn core" record the attempts, and signoff/pending keeps both rows with their figures.
 
 Bench conversion finds the decoded boundary before period 4 with a short F0 search and places its photons from the decoded start of code 0, so the pair at 3.95 and 4.05 periods read codes 31 and 32 (periods 3 and 4) at every corner, and all six read 10, 31, 32, 61, 83 and 126. Bench agreement places the same six stops on the model's bins at tt, runs them on transistors and gave the model's codes for the measured STOP times exactly (error 0 LSB).
 
-The model's DNL at slow over the ten draws lies between 0.16 and 0.36 LSB, and in eight draws the worst code lies in the first period (codes 3 to 8), whose period is about 1% longer than the settled one. The INL stays within 0.37 LSB over the draws, and no hit lands more than 4 LSB from its stop. At slow the decoded start of code 0 lies up to 83 ps before EN's rise in some draws (10 ps with nominal devices), and stops there read EARLY, so the first code loses that part of its width. The jitter estimate from .noise puts the ring's period error at 1027 to 1349 ppm rms over a gate, 4.2 to 5.5 LSB rms by period 511, almost all of it the flicker noise of the VBN diode (design note "model: ring period noise from the flicker noise of the bias"). It is an estimate, since ngspice has no periodic noise analysis, and the specification sets no limit on it.
+The model's DNL at slow over the ten draws lies between 0.16 and 0.34 LSB, and in seven draws the worst code lies in the first period (codes 3 to 8), whose period is about 1% longer than the settled one. The INL stays within 0.40 LSB over the draws, and no hit lands more than 4 LSB from its stop. At slow the decoded start of code 0 lies up to 82 ps before EN's rise in some draws (9 ps with nominal devices), and stops there read EARLY, so the first code loses that part of its width. The jitter estimate from .noise puts the ring's period error at 1027 to 1349 ppm rms over a gate, 4.2 to 5.5 LSB rms by period 511, almost all of it the flicker noise of the VBN diode (design note "model: ring period noise from the flicker noise of the bias"). It is an estimate, since ngspice has no periodic noise analysis, and the specification sets no limit on it.
 
-CI took 1762 s on 8 cores in that run, while simulations outside CI shared the machine; the wall time moves by several minutes between runs on this machine (1572 s and 2017 s for identical runs of earlier commits). The CPU time summed per bench was: model 2850 s (25 runs), ring 2329 s (20 runs), conversion 1342 s, startup 1284 s, frame 660 s, aperture 648 s, supply 641 s, pdcycle 598 s, bins 456 s, agreement 250 s, early 224 s, logic 14 s and powerdown 4 s, and the ring-stage fault's model run 116 s.
+CI took 1858 s on 8 cores in that run, while simulations outside CI shared the machine; the wall time moves by several minutes between runs on this machine (1572 s and 2017 s for identical runs of earlier commits). The CPU time summed per bench was: model 2936 s (25 runs), ring 2785 s (20 runs), startup 1625 s, conversion 1433 s, supply 675 s, frame 635 s, aperture 540 s, pdcycle 537 s, bins 366 s, agreement 269 s, early 209 s, logic 15 s and powerdown 5 s, and the ring-stage fault's model run 128 s.
 
 ## Using it
 

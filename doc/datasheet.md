@@ -11,7 +11,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 | PD | in | power-down and logic reset, active high |
 | EN | in | gate, high for 1.01 us to 2.0 us |
 | REC | in | arming pulse, at least 3 ns, ending at least 5 ns before EN rises |
-| IN | analog | SPAD anode; the cathode sits at the breakdown voltage plus the excess bias |
+| IN | analog | SPAD anode, with the cathode at the breakdown voltage plus the excess bias. The excess bias must lift IN above the threshold inverter's trip point (up to 0.68 V over the crossings in the crossings report), or a photon is not detected. Every figure holds for the bench SPAD (100 fF junction, 50 fF wiring, 1 kOhm in series, 1.2 V excess bias, 20 uA hold current). |
 | SCLK | in | read-out clock, at most 100 MHz |
 | SLOAD | in | frame load, sampled on SCLK's rising edge |
 | SDO | out | serial frame, MSB first, changes after SCLK's rising edge |

@@ -35,7 +35,7 @@ class SimulationError(RuntimeError):
 def kit_cells(text, netlist=""):
     """Subcircuits of the kit's standard cells that a deck instantiates and the netlist does not define."""
     lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-    names = set(re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(lines)))
+    names = {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(lines))}
     names -= {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE)}
     if not names:
         return ""

@@ -1,4 +1,5 @@
 import importlib.util
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -52,3 +53,13 @@ def test_a_failed_analysis_fails(tmp_path):
     bad.write_text("bad\nV1 a 0 1\nR1 a 0 1k\n.control\nnoise v(a) v1 dec 5 1k 1meg\n.endc\n.end\n")
     with pytest.raises(bench.SimulationError, match="aborted"):
         bench.simulate(bad, tmp_path)
+
+
+def test_the_model_takes_the_benches_kit_cells_from_the_netlist():
+    # The model's block runs must see the same kit cells as bench bins, which
+    # signoff supplies from their extracted layout.
+    config = tomllib.loads((ROOT / "signoff" / "foyer_chrono.toml").read_text())
+    cells = next(entry["cell"] for entry in config["bench"] if entry["name"] == "model")
+    for deck in ("bins.sp", "trajectory.sp", "noise.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert bench.kit_cells(text, "".join(f".subckt {cell}\n" for cell in cells)) == "", deck

@@ -1,6 +1,7 @@
 import re
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -62,7 +63,6 @@ def test_the_routed_clock_wire_matches_the_flow():
 
 
 def test_every_kit_cell_is_simulated_from_its_layout():
-    import tomllib
     config = tomllib.loads((ROOT / "signoff" / "foyer_chrono.toml").read_text())
     library = config["library"]
     own = {cell["name"] for cell in config.get("cell", [])}

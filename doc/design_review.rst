@@ -281,7 +281,7 @@ to R33.
      - The supply bench splits the current by block.
      - Bench supply prints the current of aqc, bias, fine_core and the
        logic and the bench's reference (aqc_ua, bias_ua, core_ua, logic_ua,
-       reference_ua). In the CI run of c7b5c59: 537.3 uA, of which fine_core
+       reference_ua). In the CI run of ab675c4: 537.3 uA, of which fine_core
        216.0, logic 255.7, bias 55.5, reference 10.1 and aqc 0.003 uA. The
        datasheet plots the breakdown, and the design note "fine_core: the
        copies of the node buffer switched an unused inverter" splits
@@ -332,7 +332,7 @@ to R33.
        against the flow's clock wire figures by a pytest case), and bench
        aperture lumps the routed clock load. Rows active_current (at most
        450 uA) and active_margin (at most 427 uA) at tt read 537.3 uA in the
-       CI run of c7b5c59 and are not met (R34), and bench flow prints the
+       CI run of ab675c4 and are not met (R34), and bench flow prints the
        clock buffers (row clock_buffers, 0) and the wire of CLK0, CLK4 and
        the gated clock (1.4, 2.6 and 8.4 fF).
    * - R26
@@ -393,7 +393,7 @@ to R33.
      - The flow maps the seed bit on a reset flop, and the compare then
        meets setup without a pipeline register.
      - Row setup_slack on bench flow (0.198 ns at slow in the CI run of
-       c7b5c59). Logic bench gates with counts past the wrap up to 1019
+       ab675c4). Logic bench gates with counts past the wrap up to 1019
        periods.
    * - R33
      - The stock routed block spent 73% of its 1.28 mW in a clock network of

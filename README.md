@@ -22,7 +22,7 @@ foyer-chrono is one pixel channel of a SPAD direct time-of-flight sensor in SKY1
 
 ## Results
 
-The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit c7b5c59 with HOME empty (8 cores, 1858 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics, and every kit cell, in the routed logic and in the benches, is simulated from the kit's layout, extracted with capacitance only. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 642.1 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (316.0 to 347.6 ps), and its planted fault caught by LVS. doc/datasheet.md gives the channel as a user sees it, with the plots of the same run.
+The figures below come from the `signoff run` that `.ci/run` made on a fresh clone of commit ab675c4 with HOME empty (8 cores, 1711 s for the whole of `.ci/run`). fine_core is drawn, so every transistor figure of the channel simulates its extracted netlist (capacitance only) with aqc and bias as schematics, and every kit cell, in the routed logic and in the benches, is simulated from the kit's layout, extracted with capacitance only. fine_core's own configuration ends in SIGNOFF PASS: DRC clean in the kit's KLayout deck and Magic's full rules, LVS matched (157 devices, 13 ports), 642.1 fF of extracted wiring, its lsb row at tt, slow_rc and fast_rc (316.0 to 347.6 ps), and its planted fault caught by LVS. doc/datasheet.md gives the channel as a user sees it, with the plots of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -106,7 +106,7 @@ Bench conversion finds the decoded boundary before period 4 with a short F0 sear
 
 The model's DNL at slow over the ten draws lies between 0.16 and 0.34 LSB, and in seven draws the worst code lies in the first period (codes 3 to 8), whose period is about 1% longer than the settled one. The INL stays within 0.40 LSB over the draws, and no hit lands more than 4 LSB from its stop. At slow the decoded start of code 0 lies up to 82 ps before EN's rise in some draws (9 ps with nominal devices), and stops there read EARLY, so the first code loses that part of its width. The jitter estimate from .noise puts the ring's period error at 1027 to 1349 ppm rms over a gate, 4.2 to 5.5 LSB rms by period 511, almost all of it the flicker noise of the VBN diode (design note "model: ring period noise from the flicker noise of the bias"). It is an estimate, since ngspice has no periodic noise analysis, and the specification sets no limit on it.
 
-CI took 1858 s on 8 cores in that run, while simulations outside CI shared the machine; the wall time moves by several minutes between runs on this machine (1572 s and 2017 s for identical runs of earlier commits). The CPU time summed per bench was: model 2936 s (25 runs), ring 2785 s (20 runs), startup 1625 s, conversion 1433 s, supply 675 s, frame 635 s, aperture 540 s, pdcycle 537 s, bins 366 s, agreement 269 s, early 209 s, logic 15 s and powerdown 5 s, and the ring-stage fault's model run 128 s.
+CI took 1711 s on 8 cores in that run, with nothing else running on the machine; the wall time moves by several minutes between runs on this machine (1858 s for the same figures on commit c7b5c59 while simulations outside CI shared the machine). The CPU time summed per bench was: model 3237 s (25 runs), ring 1870 s (20 runs), conversion 1474 s, startup 1322 s, supply 749 s, frame 626 s, pdcycle 516 s, aperture 480 s, bins 317 s, agreement 283 s, early 194 s, logic 16 s and powerdown 7 s, and the ring-stage fault's model run 124 s.
 
 ## Using it
 

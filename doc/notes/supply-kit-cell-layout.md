@@ -30,4 +30,4 @@ In the CI run of c7b5c59 every other row holds at each corner where it held in t
 
 ## Why the row stays missed
 
-The logic and fine_core draw roughly in proportion to the ring frequency. In the third attempt a 6.4% longer period took 6.7% off the logic and 4.8% off fine_core. The slowest ring that the LSB row allows with 3% margin (3.104 ns at fast_rc, 85 C, 1.98 V, 11.6% slower than now) would bring their 471.6 uA to about 423 uA at best, and the channel to no less than about 488 uA with the bias and the reference. The logic's floor of about 245 uA is set by the number of registers on the ring clocks, so 450 uA needs a channel with fewer of them or a ring with less node capacitance, which is a change of architecture. active_current and active_margin stay in signoff/pending as unmet, with 537.3 uA from the CI run of c7b5c59 (logic 255.7, fine_core 216.0, bias 55.5, reference 10.1 uA).
+The logic and fine_core draw roughly in proportion to the ring frequency. In the third attempt a 6.4% longer period took 6.7% off the logic and 4.8% off fine_core. The slowest ring that the LSB row allows with 3% margin (3.104 ns at fast_rc, 85 C, 1.98 V, 11.6% slower than now) would bring their 471.6 uA to about 423 uA at best, and the channel to no less than about 488 uA with the bias and the reference. The logic's floor of about 245 uA is set by the number of registers on the ring clocks, so 450 uA needs a channel with fewer of them or a ring with less node capacitance, which is a change of architecture. active_current and active_margin stay in signoff/pending as unmet, with 537.3 uA from the CI runs of c7b5c59 and ab675c4 (logic 255.7, fine_core 216.0, bias 55.5, reference 10.1 uA).

@@ -32,10 +32,15 @@ class SimulationError(RuntimeError):
     pass
 
 
+def kit_cell_names(text):
+    """Names of the kit's standard cells that a netlist or deck instantiates, outside comments, in lower case."""
+    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
+    return {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(lines))}
+
+
 def kit_cells(text, netlist=""):
     """Subcircuits of the kit's standard cells that a deck instantiates and the netlist does not define."""
-    lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-    names = {name.lower() for name in re.findall(r"\bsky130_fd_sc_hd__\w+", "\n".join(lines))}
+    names = kit_cell_names(text)
     names -= {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", netlist, re.MULTILINE | re.IGNORECASE)}
     if not names:
         return ""

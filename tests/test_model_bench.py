@@ -63,3 +63,16 @@ def test_the_model_takes_the_benches_kit_cells_from_the_netlist():
     for deck in ("bins.sp", "trajectory.sp", "noise.sp"):
         text = (ROOT / "benches" / deck).read_text()
         assert bench.kit_cells(text, "".join(f".subckt {cell}\n" for cell in cells)) == "", deck
+
+
+def test_every_kit_cell_is_simulated_from_its_layout():
+    config = tomllib.loads((ROOT / "signoff" / "foyer_chrono.toml").read_text())
+    library = config["library"]
+    own = {cell["name"] for cell in config.get("cell", [])}
+    listed = {name for name in library["cells"] if name.startswith("sky130_fd_sc_hd__") and name not in own}
+    assert library["parasitics"] == "c" and library["schematic"] == ""
+
+    texts = [(ROOT / "build" / "flow" / "chrono_logic.spice").read_text()]
+    texts += [path.read_text() for path in sorted((ROOT / "benches").glob("*.sp"))]
+    used = set().union(*(bench.kit_cell_names(text) for text in texts))
+    assert used == listed

@@ -1,7 +1,5 @@
-import re
 import shutil
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
@@ -60,19 +58,3 @@ def test_the_routed_clock_wire_matches_the_flow():
     for net, name in (("CLK0", "clk0_wire_ff"), ("CLK4", "clk4_wire_ff"), ("w_counter_clk", "gated_clock_wire_ff")):
         total = sum(value for pair, value in caps.items() if net in pair)
         assert total * 1e15 == pytest.approx(figures[name], rel=1e-3)
-
-
-def test_every_kit_cell_is_simulated_from_its_layout():
-    config = tomllib.loads((ROOT / "signoff" / "foyer_chrono.toml").read_text())
-    library = config["library"]
-    own = {cell["name"] for cell in config.get("cell", [])}
-    listed = {name for name in library["cells"] if name.startswith("sky130_fd_sc_hd__") and name not in own}
-    assert library["parasitics"] == "c" and library["schematic"] == ""
-
-    texts = [(ROOT / "build" / "flow" / "chrono_logic.spice").read_text()]
-    texts += [path.read_text() for path in sorted((ROOT / "benches").glob("*.sp"))]
-    used = set()
-    for text in texts:
-        lines = [line for line in text.splitlines() if not line.lstrip().startswith("*")]
-        used |= set(re.findall(r"\bsky130_fd_sc_hd__[a-z0-9_]+\b", "\n".join(lines)))
-    assert used == listed
